@@ -1,0 +1,56 @@
+* Talrin frequency over all 64 codes
+
+.csparam supply={vdd}
+.include $ROOT/benches/fixture.spice
+
+VDD vdd 0 {vdd}
+IREF iref_source 0 8u
+VCTRL ctrl_source 0 0.85
+VRST rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
+VT0 trim0_source 0 0
+VT1 trim1_source 0 0
+VT2 trim2_source 0 0
+VT3 trim3_source 0 0
+VT4 trim4_source 0 0
+VT5 trim5_source 0 0
+
+* kick one ring node off the symmetric point
+.ic v(xdut.xcore.xring.n1)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk)
+let code = 0
+repeat 64
+
+  * drive the trim pins from the code's bits
+  let level = supply*(code - 2*floor(code/2))
+  alter vt0 dc = $&level
+  let level = supply*(floor(code/2) - 2*floor(code/4))
+  alter vt1 dc = $&level
+  let level = supply*(floor(code/4) - 2*floor(code/8))
+  alter vt2 dc = $&level
+  let level = supply*(floor(code/8) - 2*floor(code/16))
+  alter vt3 dc = $&level
+  let level = supply*(floor(code/16) - 2*floor(code/32))
+  alter vt4 dc = $&level
+  let level = supply*floor(code/32)
+  alter vt5 dc = $&level
+
+  * run and keep the buffered clock
+  tran 20p 70n
+  if code < 10
+    set file = code_0{$&code}.txt
+  else
+    set file = code_{$&code}.txt
+  end
+  wrdata $file v(clk)
+  let code = code + 1
+end
+
+echo vdd = $&supply > codes.params
+echo skip = 3e-9 >> codes.params
+rusage time
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and arithmetic only. The table keeps each failing case that the review showed, what was done about it, and the bench or run that covers it. Severity is high where a binding limit of the specification fails, medium where a budget or a procedure fails, and low where only a stretch limit is at risk.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Code 0 stays above 360 MHz at the fast corner, because the base segment was sized without the fast corner's input current.
+     - High
+     - Corners set to tt_1p20V_27C, ss_1p08V_0C, ss_1p32V_0C and ff_1p08V_100C, and the code range argued at the two worst ends. The first cut still misses both ends, see the design notes.
+     - ``codes`` at every corner (range_low, range_high)
+   * - R2
+     - The gain leaves 350 to 1000 MHz/V at the mixed corners with a small input W/L or with ``rhigh``.
+     - High
+     - ``rppd`` only, input W/L of 40, 40 kOhm of degeneration.
+     - ``vi`` and ``trim`` at every corner (kvco_low, kvco_high)
+   * - R3
+     - Supply pushing near 33 % at fixed current.
+     - High
+     - Measured first. The short-channel starving devices already make the ring faster at higher supply, so the summed current is held flat and no supply-tracking segment is fitted.
+     - ``ring`` (fixed current) and ``supply`` at every corner (pushing)
+   * - R4
+     - Starving devices sized as bias mirrors dump their channel charge onto the 5 fF stage node.
+     - High
+     - Starving devices of about 1 um2. The frequency still falls short of proportion at high current, see the design notes.
+     - ``ring`` at 5, 10 and 20 uA
+   * - R5
+     - The model's ring curve came from the schematic while its rows are judged extracted.
+     - Medium
+     - The ring curve will be fitted from the netlist that the rows judge. The model is not built yet.
+     - Pending (model, model_agree)
+   * - R6
+     - The trim procedure and the counter had no failing outcome.
+     - Medium
+     - ``done`` from the reference domain, a stopped ring reads zero, and the procedure checks both ends, times out and rejects a count that falls. Not built yet.
+     - Pending (logic, trim procedure)
+   * - R7
+     - The DAC gate line takes about 1.2 us to settle after power-up.
+     - Medium
+     - The reference is 80 units of 1.2 um2 at 8 uA, so the diode holds a larger share of the gate line. ``osc`` starts from a supply ramp and prints the settling of both bias lines, 39 to 69 ns to within 2 mV after the ramp at the four corners.
+     - ``osc`` at every corner (settle_ns, vbn_settle_ns)
+   * - R8
+     - The transient benches did not fit the CI time.
+     - Medium
+     - Every bench but ``osc`` starts from the operating point with one ring node kicked, and runs about 20 ring periods.
+     - CPU time of every bench in the README's run table
+   * - R9
+     - Bias-chain thermal noise misses the phase-noise stretch limit.
+     - Low
+     - No low-pass is fitted on the DAC gate line, so the trim procedure's settling is not put at risk (case S3). The stretch row stays open.
+     - Pending (phase_noise)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - DAC unit mismatch across the major carries can break the step and monotonic limits while the nominal ``codes`` bench passes.
+     - High
+     - The unit is 2 um2 at about 0.1 uA. A seeded mismatch run over the carries 7/8, 15/16, 31/32 and 47/48 is held to the same 0 and 8 MHz limits.
+     - ``carries`` (carry_min_step, carry_max_step)
+   * - S2
+     - The trim procedure rejects a good part when adjacent codes read equal counts, because one count is 3.125 MHz.
+     - Medium
+     - The procedure must report an error between codes only when the higher code reads at least two counts lower, keep the strict check at codes 0 and 63, and be tested over all clock phases. Not built yet.
+     - Pending (trim procedure)
+   * - S3
+     - A gate-line low-pass below 100 kHz settles too slowly for the procedure's 2 us wait.
+     - Medium
+     - No low-pass is fitted, and the phase-noise stretch row is reported as unmet.
+     - ``osc`` (vbn_settle_ns), pending (phase_noise)
+   * - S4
+     - The start and done handshake between the counter and its user is undefined.
+     - Medium
+     - A rising edge of ``start``, synchronised to ``ref_clk``, begins one count and clears ``done``. ``done`` and ``count`` hold until the next rising edge. The bench must use a long ``start`` and slow polling. Not built yet.
+     - Pending (logic)

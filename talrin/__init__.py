@@ -1,0 +1,1 @@
+"""Talrin ring VCO tools"""

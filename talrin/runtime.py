@@ -1,0 +1,76 @@
+"""Bench run times from ngspice logs."""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+SAMPLE = re.compile(r"^(?P<corner>.+)_sample_\d+$")
+
+
+class RunTimeMissing(ValueError):
+    pass
+
+
+def run_seconds(folder):
+    """Analysis seconds of one run folder, summed over the ngspice logs in it."""
+    total = 0.0
+    found = False
+    for log in sorted(Path(folder).glob("*.log")):
+        for value in ANALYSIS_TIME.findall(log.read_text(errors="replace")):
+            total += float(value)
+            found = True
+    if not found:
+        raise RunTimeMissing(f"{folder}: no 'Total analysis time' line in its logs")
+    return total
+
+
+def collect(spec_folder):
+    """Seconds by (bench, corner), with mismatch samples added to their corner."""
+    spec_folder = Path(spec_folder)
+    if (spec_folder / "spec").is_dir():
+        spec_folder = spec_folder / "spec"
+    runs = [folder for folder in sorted(spec_folder.glob("*/*")) if folder.is_dir()]
+    if not runs:
+        raise RunTimeMissing(f"{spec_folder}: no bench runs found")
+
+    table = defaultdict(lambda: [0.0, 0])
+    missing = []
+    for folder in runs:
+        bench = folder.parent.name
+        sample = SAMPLE.match(folder.name)
+        corner = f"{sample['corner']} (samples)" if sample else folder.name
+        try:
+            seconds = run_seconds(folder)
+        except RunTimeMissing as error:
+            missing.append(str(error))
+            continue
+        table[bench, corner][0] += seconds
+        table[bench, corner][1] += 1
+    return dict(table), missing
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m talrin.runtime SIGNOFF_OUT_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        table, missing = collect(argv[0])
+    except RunTimeMissing as error:
+        print(f"runtime: {error}", file=sys.stderr)
+        return 1
+
+    # print one row per bench and corner
+    print("| Bench | Corner | Runs | ngspice seconds |")
+    print("|---|---|---|---|")
+    for (bench, corner), (seconds, runs) in sorted(table.items()):
+        print(f"| {bench} | {corner} | {runs} | {seconds:.0f} |")
+    for line in missing:
+        print(f"runtime: not recorded: {line}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

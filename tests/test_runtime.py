@@ -1,0 +1,43 @@
+"""Run-time table tests"""
+
+import pytest
+
+from talrin import runtime
+
+
+def write_log(folder, *seconds):
+    folder.mkdir(parents=True)
+    text = "".join(f"Doing analysis\nTotal analysis time (seconds) = {value}\n" for value in seconds)
+    (folder / "run.log").write_text(text)
+
+
+def test_sums_runs_and_folds_samples(tmp_path):
+    write_log(tmp_path / "codes" / "tt_1p20V_27C", 10.5, 2.5)
+    write_log(tmp_path / "osc" / "tt_1p20V_27C_sample_1", 4.0)
+    write_log(tmp_path / "osc" / "tt_1p20V_27C_sample_2", 6.0)
+    table, missing = runtime.collect(tmp_path)
+    assert missing == []
+    assert table["codes", "tt_1p20V_27C"] == [13.0, 1]
+    assert table["osc", "tt_1p20V_27C (samples)"] == [10.0, 2]
+
+
+def test_log_without_time_is_listed_missing(tmp_path):
+    write_log(tmp_path / "codes" / "tt_1p20V_27C", 3.0)
+    (tmp_path / "leak" / "ss_1p08V_0C").mkdir(parents=True)
+    (tmp_path / "leak" / "ss_1p08V_0C" / "run.log").write_text("Error: no convergence\n")
+    table, missing = runtime.collect(tmp_path)
+    assert list(table) == [("codes", "tt_1p20V_27C")]
+    assert len(missing) == 1 and "leak" in missing[0]
+    assert runtime.main([str(tmp_path)]) == 1
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(runtime.RunTimeMissing):
+        runtime.collect(tmp_path)
+    assert runtime.main([str(tmp_path / "absent")]) == 1
+
+
+def test_reads_spec_folder_below_signoff_output(tmp_path):
+    write_log(tmp_path / "spec" / "tune" / "ff_1p08V_100C", 7.0)
+    table, missing = runtime.collect(tmp_path)
+    assert table == {("tune", "ff_1p08V_100C"): [7.0, 1]}
