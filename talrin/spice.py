@@ -5,7 +5,6 @@ import re
 import subprocess
 from pathlib import Path
 
-from talrin.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
