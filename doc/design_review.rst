@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and arithmetic only. The table keeps each failing case that the review showed, what was done about it, and the bench or run that covers it. Severity is high where a binding limit of the specification fails, medium where a budget or a procedure fails, and low where only a stretch limit is at risk.
+The plan was reviewed before any design work, by reading and arithmetic only. The table keeps each failing case that the review showed, what was done about it, and the bench or run that covers it. Its figures are from the schematic, simulated with ``signoff sim signoff/talrin.toml BENCH --corner CORNER`` on 2026-12-25, as in the design notes. Severity is high where a binding limit of the specification fails, medium where a budget or a procedure fails, and low where only a stretch limit is at risk.
 
 Plan review
 -----------

@@ -51,7 +51,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | carry_monotonic: least carry step, mismatch (MHz) | at least 0 | 1.67 | | | |
 | carry_step: largest carry step, mismatch (MHz) | at most 8 | 5.00 | | | |
 
-The HV model carries no gate current, so the control-pin figure is the simulator's floor. Drawn as a thin-oxide `sg13_lv_nmos`, the same input device draws 220 pA at ff_1p08V_100C, which the planted fault `tests/faults/lv_input.patch` shows. After a supply ramp, the bias lines settle to within 2 mV of their final value 39 to 69 ns after the ramp ends, over the four corners (`osc`).
+The HV model carries no gate current, so the control-pin figure is the simulator's floor. Drawn as a thin-oxide `sg13_lv_nmos`, the same input device draws 220 pA at ff_1p08V_100C (schematic, `signoff sim signoff/talrin.toml leak --corner ff_1p08V_100C` on a copy with the planted fault `tests/faults/lv_input.patch` applied, 2026-12-25). After a supply ramp, the bias lines settle to within 2 mV of their final value 39 to 69 ns after the ramp ends, over the four corners (`osc`).
 
 The code range misses at both worst ends, because the ring is switch-limited at the slow corners and the input stage carries most current at the fast one. The frequency model, the trim procedure, the divider and counter logic with its flow, the count window and the drawn core are not built yet. `doc/design_notes.rst` gives the first sizing runs and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
