@@ -22,6 +22,7 @@ CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p32V_0C ff_1p08V_100C
 characterise: requirements
 	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/talrin.toml vi ring --corner $$corner --out build/characterise/$$corner || exit 1; \
+		$(PYTHON) -m talrin.runtime build/characterise/$$corner || exit 1; \
 	done
 
 # unit tests, sign-off of every configuration, then what stays open

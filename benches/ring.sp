@@ -28,19 +28,20 @@ let f_1p08_fixed_mhz = 0
 let f_1p20_fixed_mhz = 0
 let f_1p32_fixed_mhz = 0
 
-* step the summed current at the corner's supply
+* step the summed current at the corner's supply; the 10 ps step cap keeps
+* ngspice from stopping with 'timestep too small' at the final time point
 alter isum dc = 5u
-tran 20p 95n
+tran 20p 95n 0 10p
 meas tran first when v(clk)=half rise=3
 meas tran last when v(clk)=half rise=11
 let f_5u_mhz = 8/(last-first)/1e6
 alter isum dc = 10u
-tran 20p 95n
+tran 20p 95n 0 10p
 meas tran first when v(clk)=half rise=3
 meas tran last when v(clk)=half rise=11
 let f_10u_mhz = 8/(last-first)/1e6
 alter isum dc = 20u
-tran 20p 95n
+tran 20p 95n 0 10p
 meas tran first when v(clk)=half rise=3
 meas tran last when v(clk)=half rise=11
 let f_20u_mhz = 8/(last-first)/1e6
@@ -58,19 +59,19 @@ echo proportion_high_pct = $&proportion_high_pct
 alter isum dc = 10u
 alter vdd dc = 1.08
 alter vflop dc = 1.08
-tran 20p 95n
+tran 20p 95n 0 10p
 meas tran first when v(clk)=0.54 rise=3
 meas tran last when v(clk)=0.54 rise=11
 let f_1p08_fixed_mhz = 8/(last-first)/1e6
 alter vdd dc = 1.20
 alter vflop dc = 1.20
-tran 20p 95n
+tran 20p 95n 0 10p
 meas tran first when v(clk)=0.60 rise=3
 meas tran last when v(clk)=0.60 rise=11
 let f_1p20_fixed_mhz = 8/(last-first)/1e6
 alter vdd dc = 1.32
 alter vflop dc = 1.32
-tran 20p 95n
+tran 20p 95n 0 10p
 meas tran first when v(clk)=0.66 rise=3
 meas tran last when v(clk)=0.66 rise=11
 let f_1p32_fixed_mhz = 8/(last-first)/1e6

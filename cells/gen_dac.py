@@ -21,8 +21,9 @@ def lines():
     yield f".subckt talrin_dac vdd vss iref isum {trims}"
     yield ""
     yield f"* reference diode, {REFERENCE_UNITS} units: the bench sinks iref, so one unit carries iref/{REFERENCE_UNITS}"
-    yield "* each unit 1.2 um2 at about 0.15 V overdrive, for about 5 % current sigma and a gate line"
-    yield "* that settles in tens of nanoseconds; the large diode share keeps the line's 1/gm low"
+    yield "* each unit 1.2 um2 at about 0.15 V overdrive (gm/id 11 /V): the kit's mismatch gives about"
+    yield "* 2.6 % current sigma, 0.2 unit at the 31-to-32 carry; the large diode share keeps the gate"
+    yield "* line's 1/gm low, so it settles in tens of nanoseconds"
     for index in range(REFERENCE_UNITS):
         yield f"XMR{index} iref iref vdd vdd sg13_lv_pmos {UNIT}"
     yield ""

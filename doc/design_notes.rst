@@ -62,29 +62,29 @@ The ``ring`` bench feeds ``talrin_bias`` from an ideal bench current and loads t
      - 5 uA against proportion
      - 20 uA against proportion
    * - tt_1p20V_27C
-     - 227.1
-     - 413.5
-     - 611.5
-     - +9.8 %
-     - -26.1 %
+     - 227.4
+     - 414.8
+     - 618.1
+     - +9.6 %
+     - -25.5 %
    * - ss_1p08V_0C
      - 137.9
-     - 275.4
-     - 408.4
-     - +0.2 %
-     - -25.8 %
+     - 275.6
+     - 410.9
+     - +0.0 %
+     - -25.5 %
    * - ss_1p32V_0C
-     - 173.0
-     - 343.1
-     - 574.5
+     - 173.1
+     - 343.5
+     - 578.7
      - +0.8 %
-     - -16.3 %
+     - -15.8 %
    * - ff_1p08V_100C
-     - 323.8
-     - 514.2
-     - 656.5
-     - +26.0 %
-     - -36.2 %
+     - 324.8
+     - 518.1
+     - 665.6
+     - +25.4 %
+     - -35.8 %
 
 At 10 uA and the corner's own process and temperature, the supply was stepped from 1.08 V to 1.32 V. The two ss corners share their process and temperature, so only one is listed.
 
@@ -97,25 +97,27 @@ At 10 uA and the corner's own process and temperature, the supply was stepped fr
      - 1.32 V (MHz)
      - Peak to peak, of 1.20 V
    * - tt_1p20V_27C
-     - 372.0
-     - 413.5
-     - 444.9
-     - 17.6 %
+     - 373.0
+     - 414.8
+     - 446.6
+     - 17.7 %
    * - ss_1p32V_0C
-     - 275.4
-     - 311.7
-     - 343.1
-     - 21.7 %
+     - 275.6
+     - 311.9
+     - 343.5
+     - 21.8 %
    * - ff_1p08V_100C
-     - 514.2
-     - 560.6
-     - 589.4
-     - 13.4 %
+     - 518.1
+     - 565.1
+     - 594.4
+     - 13.5 %
 
 Sizing from the first runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring needs about 9.5 uA of summed current for 400 MHz at tt_1p20V_27C, and the input stage gives 4.7 uA of it at 0.85 V. The DAC unit is 0.1 uA (one 80th of the 8 uA reference), which is 3 to 4 MHz a step at tt_1p20V_27C and under 5 MHz at ff_1p08V_100C, where the ring gains most per microamp. The base segment is 16 units (1.6 uA), which puts 400 MHz near code 32 at tt_1p20V_27C.
+
+The unit's mismatch is budgeted from the carry from code 31 to 32, where 31 units turn off and 32 turn on, so the step's sigma is the unit's current sigma times the square root of 63. The kit's mismatch coefficients for ``sg13_lv_pmos`` are 2.2 mV um of threshold and 4 nm of width. A unit of 0.3/4 um (1.2 um2) at the reference's operating point, 0.1 uA and 0.15 V of overdrive with a gm/id of 11.2 per volt at tt_1p20V_27C (a DC operating point of ``talrin_dac`` alone, ngspice, 2026-12-25), has 2.0 mV of threshold sigma, or 2.3 % of current, and 1.3 % more from its width: about 2.6 % in all. The carry's step sigma is then about 0.2 of a unit, or 0.7 MHz on a step of about 3.5 MHz, so three sigma stays between 1.3 and 5.7 MHz, inside the limits of 0 and 8 MHz. The ``carries`` bench checks this with 30 seeded mismatch samples over the carries 7/8, 15/16, 31/32 and 47/48.
 
 At fixed current the frequency rises with the supply, by 13 to 22 %. The short-channel starving devices and the supply-dependent switching delay already outweigh the period equation's growth with supply. A summed current that rose with supply would add to this, so the base segment is a set of DAC units, not a supply-tracking ``rppd``, and no supply tracking is fitted.
 
@@ -129,7 +131,7 @@ Code range misses at both worst ends
    With the sizing above, code 0 gives 479 MHz at ff_1p08V_100C (range_low needs under 360 MHz) and code 63 gives 302 MHz at ss_1p08V_0C and 383 MHz at ss_1p32V_0C (range_high needs over 440 MHz). The summed current for 400 MHz runs from about 7 uA at ff_1p08V_100C to about 19 uA at ss_1p08V_0C, because the ring is starved at the fast corner and switch-limited at the slow one. The input stage moves the other way (7.1 uA against 3.3 uA at 0.85 V). A 6-bit DAC whose step stays under 8 MHz at the fast corner spans only about 6 uA, so no base and unit size closes both ends. Closing the range needs a ring whose frequency per microamp varies far less over the corners, or an input current that follows the ring. The rows stay open in ``signoff/pending``.
 
 Ring frequency does not follow the current
-   Design review R4 asks for the ring to follow the summed current within 10 % of proportion from 5 to 20 uA. It falls 26 % short at 20 uA at tt_1p20V_27C and 36 % at ff_1p08V_100C, for the same reason as the saturation above. This is open with the code range.
+   Design review R4 asks for the ring to follow the summed current within 10 % of proportion from 5 to 20 uA. It falls 25.5 % short at 20 uA at tt_1p20V_27C and 35.8 % at ff_1p08V_100C, for the same reason as the saturation above. This is open with the code range.
 
 DAC gate line settled too slowly
    With 40 reference units of 0.5/4 um (4 uA), the ``osc`` bench at ss_1p08V_0C and ss_1p32V_0C still drifted by 1 % and 0.4 % between its last windows at 200 ns, so no frequency was measured there. About 3 pF of unit gates hung on the reference diode's 1/gm. The units are now 0.3/4 um and the reference is 80 units at 8 uA, so the diode carries a larger share of the line. Averaged over each ring period, ``vbn`` and ``vbp`` now settle to within 2 mV of their final values 39 to 69 ns after the ramp at the four corners.
@@ -147,7 +149,4 @@ Bias settling read the switching ripple
    The ``osc`` post-processor first compared the raw bias lines with a 2 mV band, but both lines carry 3 to 4 mV of switching ripple, so every settling time came out as the end of the record. The lines are now averaged over each ring period before the band is applied.
 
 Time step at the end of a long run
-   The ``ring`` deck at ss_1p08V_0C stopped with "timestep too small" at its final time point, at 96 and 100 ns, after all its data rows. It ran cleanly to 95 ns, which is kept. The failure came from ngspice's step control at the end point, not from the circuit.
-
-Repeated final time point
-   ngspice writes the last time point twice at the final breakpoint, and the waveform reader refused the file as not increasing in time. The reader now drops a repeated time point and still refuses time that runs backwards.
+   The ``ring`` deck stopped with "timestep too small" exactly at its final time point, after all its data rows: at ss_1p08V_0C at 96 and 100 ns, and at tt_1p20V_27C at 95 ns with 10 uA. The 10 uA run alone stopped the same way at 95 ns and ran cleanly to final times of 91 to 94 and 96 to 99 ns, so the failure comes from ngspice's step control at the end point, not from the circuit; its mechanism inside ngspice was not traced. Moving the final time only moved the failure. Each ``ring`` run now caps the step at 10 ps, and all six runs complete at the four corners, at about 1.7 times the run time.

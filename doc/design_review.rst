@@ -76,8 +76,8 @@ Second review
    * - S1
      - DAC unit mismatch across the major carries can break the step and monotonic limits while the nominal ``codes`` bench passes.
      - High
-     - The unit is 2 um2 at about 0.1 uA. A seeded mismatch run over the carries 7/8, 15/16, 31/32 and 47/48 is held to the same 0 and 8 MHz limits.
-     - ``carries`` (carry_min_step, carry_max_step)
+     - The unit is 1.2 um2 at 0.1 uA, about 2.6 % current sigma with the kit's coefficients, so the 31-to-32 step has a sigma of about 0.2 unit (design notes, sizing). A seeded mismatch run over the carries 7/8, 15/16, 31/32 and 47/48 is held to the same 0 and 8 MHz limits.
+     - ``carries`` (rows carry_monotonic and carry_step)
    * - S2
      - The trim procedure rejects a good part when adjacent codes read equal counts, because one count is 3.125 MHz.
      - Medium

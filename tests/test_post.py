@@ -68,6 +68,13 @@ def failed(result, message):
     assert message in result.stderr
 
 
+def same_figures(printed, expected, **tolerance):
+    """The post-processor printed exactly these figures, in this order."""
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, **tolerance), name
+
+
 # Osc bench
 
 RAMP_END = 20e-9
@@ -210,9 +217,7 @@ def test_tune_prints_gain_per_half(tmp_path):
         "kvco_low_mhz_per_v": 1000.0,
         "kvco_high_mhz_per_v": 800.0,
     }
-    assert list(printed) == list(expected)
-    for name, value in expected.items():
-        assert printed[name] == pytest.approx(value, rel=1e-4), name
+    same_figures(printed, expected, rel=1e-4)
 
 
 def test_tune_ignores_crossings_before_skip(tmp_path):
@@ -249,9 +254,7 @@ def test_codes_prints_ends_and_steps(tmp_path):
         "max_step_mhz": 9.0,
         "f_code32_mhz": 328.0,
     }
-    assert list(printed) == list(expected)
-    for name, value in expected.items():
-        assert printed[name] == pytest.approx(value, abs=2e-3), name
+    same_figures(printed, expected, abs=2e-3)
 
 
 def test_codes_fails_on_missing_code(tmp_path):

@@ -79,7 +79,7 @@ Both install the Python packages in `requirements.txt` first. `make characterise
 
 ## Run table
 
-ngspice analysis seconds on one thread, from the same runs as the results. `make test` prints the table again for its own run.
+ngspice analysis seconds on one thread, from the same runs as the results. The `vi` and `ring` rows are from `signoff sim signoff/talrin.toml BENCH --corner CORNER` on 2026-12-25 with the step cap of design notes, "Time step at the end of a long run". `make test` prints the table again for its own run, and `make characterise` for the `vi` and `ring` runs.
 
 | Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p32V_0C | ff_1p08V_100C |
 |---|---|---|---|---|
@@ -91,3 +91,5 @@ ngspice analysis seconds on one thread, from the same runs as the results. `make
 | `supply` | 47 | 38 | 38 | 41 |
 | `leak` | under 1 | under 1 | under 1 | under 1 |
 | `trim` | 249 | 234 | 201 | 228 |
+| `vi` (`make characterise`) | under 1 | under 1 | under 1 | under 1 |
+| `ring` (`make characterise`) | 88 | 84 | 87 | 90 |
