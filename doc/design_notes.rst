@@ -150,3 +150,6 @@ Bias settling read the switching ripple
 
 Time step at the end of a long run
    The ``ring`` deck stopped with "timestep too small" exactly at its final time point, after all its data rows: at ss_1p08V_0C at 96 and 100 ns, and at tt_1p20V_27C at 95 ns with 10 uA. The 10 uA run alone stopped the same way at 95 ns and ran cleanly to final times of 91 to 94 and 96 to 99 ns, so the failure comes from ngspice's step control at the end point, not from the circuit; its mechanism inside ngspice was not traced. Moving the final time only moved the failure. Each ``ring`` run now caps the step at 10 ps, and all six runs complete at the four corners, at about 1.7 times the run time.
+
+Repeated final time point
+   ngspice writes the last time point twice at the final breakpoint, and the waveform reader refused the file as not increasing in time. The reader now drops a repeated time point and still refuses time that runs backwards.
