@@ -1,11 +1,13 @@
 # Talrin
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
+CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p32V_0C ff_1p08V_100C
 
-.PHONY: all requirements sim characterise test pytest signoff runtime pending dac clean
+.PHONY: all requirements sim characterise crossings layout rules test pytest signoff runtime pending dac clean
 
 all: test
 
@@ -17,21 +19,33 @@ requirements:
 sim: requirements
 	$(SIGNOFF) sim signoff/talrin.toml osc tune --corner $(TYPICAL) --samples 0 --out build/sim/typical
 
-# input stage and ring alone at every corner, which no row runs
-CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p32V_0C ff_1p08V_100C
+# blocks at DC, the bias, the ring and its spread at every corner, which no row needs
+# a missed row makes signoff sim exit 1, so every corner runs and the exit is reported at the end
 characterise: requirements
-	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/talrin.toml vi ring --corner $$corner --out build/characterise/$$corner || exit 1; \
-		$(PYTHON) -m talrin.runtime build/characterise/$$corner || exit 1; \
-	done
+	@status=0; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/talrin.toml dc mirror ceiling ring spread --corner $$corner --out build/characterise/$$corner || { echo "signoff sim failed or missed a row at $$corner"; status=1; }; \
+		$(PYTHON) -m talrin.runtime build/characterise/$$corner || status=1; \
+	done; exit $$status
 
-# unit tests, sign-off of every configuration, then what stays open
-test: pytest signoff runtime pending
+# shortest bench of each block at the crossings that the corners leave out
+crossings: requirements
+	$(PYTHON) -m talrin.crossings build/crossings
+
+# drawn core, its GDS, the schematic for LVS and the layout picture
+layout:
+	$(PYTHON_EXE) layout/talrin_core.py
+
+# the kit's latch-up tie distance and wide-metal spacing, measured on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/talrin_core.gds
+
+# unit tests, the drawn core's own rules, sign-off of every configuration, then what stays open
+test: pytest rules signoff runtime pending
 
 pytest: requirements
 	$(PYTHON) -m pytest -v tests
 
-signoff: requirements
+signoff: requirements layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

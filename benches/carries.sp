@@ -39,7 +39,7 @@ foreach name 07 08 15 16 31 32 47 48
   let level = supply*floor(code/32)
   alter vt5 dc = $&level
 
-  tran 20p 60n
+  tran 20p 32n
   wrdata carry_{$name}.txt v(clk)
 end
 

@@ -39,7 +39,7 @@ repeat 64
   alter vt5 dc = $&level
 
   * run and keep the buffered clock
-  tran 20p 70n
+  tran 20p 45n
   if code < 10
     set file = code_0{$&code}.txt
   else

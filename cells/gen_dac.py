@@ -2,11 +2,17 @@
 """Types out talrin_dac.spice, the regular unit array of the trim DAC."""
 from pathlib import Path
 
-REFERENCE_UNITS = 80
-BASE_UNITS = 16
+REFERENCE_UNITS = 28
+BASE_UNITS = 37
 BITS = 6
-UNIT = "w=0.3u l=4u as={jarea(0.3u)} ad={jarea(0.3u)} ps={jperim(0.3u)} pd={jperim(0.3u)}"
-SWITCH = "w=0.5u l=0.13u as={jarea(0.5u)} ad={jarea(0.5u)} ps={jperim(0.5u)} pd={jperim(0.5u)}"
+UNIT = "w=0.6u l=3u as={jarea(0.6u)} ad={jarea(0.6u)} ps={jperim(0.6u)} pd={jperim(0.6u)}"
+SWITCH_UNITS = 8
+
+
+def switch(units):
+    """Bit switch, widened past eight units so its drop stays near the small bits' drop."""
+    width = f"{0.5 * max(1, units / SWITCH_UNITS):g}u"
+    return f"w={width} l=0.13u as={{jarea({width})}} ad={{jarea({width})}} ps={{jperim({width})}} pd={{jperim({width})}}"
 INVERTER_N = "w=0.3u l=0.13u as={jarea(0.3u)} ad={jarea(0.3u)} ps={jperim(0.3u)} pd={jperim(0.3u)}"
 INVERTER_P = "w=0.6u l=0.13u as={jarea(0.6u)} ad={jarea(0.6u)} ps={jperim(0.6u)} pd={jperim(0.6u)}"
 
@@ -21,22 +27,21 @@ def lines():
     yield f".subckt talrin_dac vdd vss iref isum {trims}"
     yield ""
     yield f"* reference diode, {REFERENCE_UNITS} units: the bench sinks iref, so one unit carries iref/{REFERENCE_UNITS}"
-    yield "* each unit 1.2 um2 at about 0.15 V overdrive (gm/id 11 /V): the kit's mismatch gives about"
-    yield "* 2.6 % current sigma, 0.2 unit at the 31-to-32 carry; the large diode share keeps the gate"
-    yield "* line's 1/gm low, so it settles in tens of nanoseconds"
+    yield "* each unit 1.8 um2, about 2.1 % current sigma from the kit's mismatch, 0.17 unit at the"
+    yield "* 31-to-32 carry; 0.29 uA a unit holds the step under 8 MHz where the ring gains most"
     for index in range(REFERENCE_UNITS):
         yield f"XMR{index} iref iref vdd vdd sg13_lv_pmos {UNIT}"
     yield ""
     yield f"* base segment, {BASE_UNITS} units always on through a switch like the bits'"
     for index in range(BASE_UNITS):
         yield f"XMB{index} base iref vdd vdd sg13_lv_pmos {UNIT}"
-    yield f"XSB isum vss base vdd sg13_lv_pmos {SWITCH}"
+    yield f"XSB isum vss base vdd sg13_lv_pmos {switch(BASE_UNITS)}"
     for bit in range(BITS):
         yield ""
         yield f"* bit {bit}, {2 ** bit} unit{'s' if bit else ''}, switched by an inverted trim{bit}"
         for index in range(2 ** bit):
             yield f"XMU{bit}_{index} d{bit} iref vdd vdd sg13_lv_pmos {UNIT}"
-        yield f"XS{bit} isum off{bit} d{bit} vdd sg13_lv_pmos {SWITCH}"
+        yield f"XS{bit} isum off{bit} d{bit} vdd sg13_lv_pmos {switch(2 ** bit)}"
         yield f"XIP{bit} off{bit} trim{bit} vdd vdd sg13_lv_pmos {INVERTER_P}"
         yield f"XIN{bit} off{bit} trim{bit} vss vss sg13_lv_nmos {INVERTER_N}"
     yield ""

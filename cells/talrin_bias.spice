@@ -4,17 +4,19 @@
 
 .subckt talrin_bias vdd vss isum vbn vbp
 
-* NMOS master, 9 um2 for matching; its W/L of 1 against the starving NMOS's 10 mirrors isum up several times
-XMNM isum vbn vss vss sg13_lv_nmos w=3u l=3u as={jarea(3u)} ad={jarea(3u)} ps={jperim(3u)} pd={jperim(3u)}
+* NMOS master, 2 fingers of the starving NMOS's 2/0.5 um: each starving NMOS carries 3 isum
+XMNM isum vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as={jfarea(2u,2)} ad={jfarea(2u,1)} ps={jfperim(2u,2)} pd={jfperim(2u,1)}
 
-* NMOS copy, half of isum into the PMOS diode
-XMNC vbp vbn vss vss sg13_lv_nmos w=1.5u l=3u as={jarea(1.5u)} ad={jarea(1.5u)} ps={jperim(1.5u)} pd={jperim(1.5u)}
+* NMOS copy, 1 finger, half of isum into the PMOS diode to save power
+XMNC vbp vbn vss vss sg13_lv_nmos w=2u l=0.5u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
 
-* PMOS diode, 8 um2, sets vbp for the starving PMOS
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=3u l=2.7u as={jarea(3u)} ad={jarea(3u)} ps={jperim(3u)} pd={jperim(3u)}
+* PMOS diode, 2 fingers against the starving PMOS's 12, so both sides carry 3 isum
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as={jfarea(2u,2)} ad={jfarea(2u,1)} ps={jfperim(2u,2)} pd={jfperim(2u,1)}
 
 * gate line isolation, keeps ring kickback off the summing node
 XRG isum vbn vss rppd w=0.5u l=19u
+
+* wiring
 Cisum isum vss {wire(20)}
 Cvbp vbp vss {wire(20)}
 .ends talrin_bias

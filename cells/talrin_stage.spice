@@ -4,17 +4,17 @@
 
 .subckt talrin_stage vdd vss vbn vbp in out
 
-* starving pair, about 1 um2 each so channel charge stays small against the 5 fF node
-* short and wide for a low saturation voltage, which the ss 1.08 V corner needs
-XMPS ps vbp vdd vdd sg13_lv_pmos w=4u l=0.25u as={jarea(4u)} ad={jarea(4u)} ps={jperim(4u)} pd={jperim(4u)}
-XMNS ns vbn vss vss sg13_lv_nmos w=3u l=0.3u as={jarea(3u)} ad={jarea(3u)} ps={jperim(3u)} pd={jperim(3u)}
+* starving pair, 2/0.5 um fingers shared with the bias masters so every ratio is a count
+* 6 and 12 fingers hold the ceiling above 700 MHz at ss 1.08 V; more fingers add drain charge
+XMPS ps vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 as={jfarea(2u,7)} ad={jfarea(2u,6)} ps={jfperim(2u,7)} pd={jfperim(2u,6)}
+XMNS ns vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as={jfarea(2u,4)} ad={jfarea(2u,3)} ps={jfperim(2u,4)} pd={jfperim(2u,3)}
 
-* switching pair, near minimum to keep the stage load low; larger pairs ran slower per microamp
-XMP out in ps vdd sg13_lv_pmos w=0.8u l=0.13u as={jarea(0.8u)} ad={jarea(0.8u)} ps={jperim(0.8u)} pd={jperim(0.8u)}
-XMN out in ns vss sg13_lv_nmos w=0.4u l=0.13u as={jarea(0.4u)} ad={jarea(0.4u)} ps={jperim(0.4u)} pd={jperim(0.4u)}
+* switching pair at minimum length; wider pairs load the previous stage more than they gain
+XMP out in ps vdd sg13_lv_pmos w=2u l=0.13u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
+XMN out in ns vss sg13_lv_nmos w=1u l=0.13u as={jarea(1u)} ad={jarea(1u)} ps={jperim(1u)} pd={jperim(1u)}
 
-* wiring
-Cout out vss {wire(8)}
-Cps ps vss {wire(1)}
-Cns ns vss {wire(1)}
+* wiring, from the drawn core's extraction: 2.3 to 2.9 fF a ring node, 5.2 fF on ps, 2.7 fF on ns
+Cout out vss {wire(23)}
+Cps ps vss {wire(49)}
+Cns ns vss {wire(24)}
 .ends talrin_stage

@@ -4,18 +4,23 @@
 
 .subckt talrin_vi vdd vss vctrl isum
 
-* thick-oxide input, the only HV device; W/L of 40 keeps it near weak inversion over 0.8 to 0.9 V
-XMI drain vctrl source vss sg13_hv_nmos w=40u l=1u ng=4 as={3*jarea(10u)} ad={2*jarea(10u)} ps={3*jperim(10u)} pd={2*jperim(10u)}
+* thick-oxide input, the only HV device; W/L of 120 keeps it in weak inversion over 0.8 to 0.9 V,
+* so its own 1/gm adds little to the degeneration at the cold corner
+XMI drain vctrl source vss sg13_hv_nmos w=120u l=2u ng=12 as={jfarea(10u,7)} ad={jfarea(10u,6)} ps={jfperim(10u,7)} pd={jfperim(10u,6)}
 
-* degeneration, 40 kOhm of rppd (+170 ppm/K) sets the gain near 17 uA/V
-XRS source vss vss rppd w=0.5u l=77u
+* degeneration, 4.2 kOhm of rsil in series with a triode LV NMOS of about 28 kOhm; the
+* NMOS's resistance falls at the slow, cold corner, where the ring gains least per microamp,
+* and rises at the fast, hot one, so the tuning gain spreads less over the corners
+XRS source middle vss rsil w=0.5u l=300u
+XMR middle vdd vss vss sg13_lv_nmos w=1u l=6u as={jarea(1u)} ad={jarea(1u)} ps={jperim(1u)} pd={jperim(1u)}
 
-* PMOS diode and mirror, 8 um2 each for matching
-XMPD drain drain vdd vdd sg13_lv_pmos w=4u l=2u as={jarea(4u)} ad={jarea(4u)} ps={jperim(4u)} pd={jperim(4u)}
-XMPM isum drain vdd vdd sg13_lv_pmos w=4u l=2u as={jarea(4u)} ad={jarea(4u)} ps={jperim(4u)} pd={jperim(4u)}
+* PMOS diode of one 2/1 um finger and mirror of two, so the input branch carries half the output
+XMPD drain drain vdd vdd sg13_lv_pmos w=2u l=1u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
+XMPM isum drain vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as={jfarea(2u,2)} ad={jfarea(2u,1)} ps={jfperim(2u,2)} pd={jfperim(2u,1)}
 
 * wiring
 Cdrain drain vss {wire(15)}
-Csource source vss {wire(10)}
+Csource source vss {wire(20)}
+Cmiddle middle vss {wire(5)}
 Cvctrl vctrl vss {wire(10)}
 .ends talrin_vi

@@ -13,21 +13,25 @@ class RunTimeMissing(ValueError):
     pass
 
 
+def log_seconds(folder):
+    """Analysis seconds of each ngspice log in one run folder; each log is one ngspice process."""
+    seconds = {}
+    for log in sorted(Path(folder).glob("*.log")):
+        values = ANALYSIS_TIME.findall(log.read_text(errors="replace"))
+        if values:
+            seconds[log.name] = sum(float(value) for value in values)
+    if not seconds:
+        raise RunTimeMissing(f"{folder}: no 'Total analysis time' line in its logs")
+    return seconds
+
+
 def run_seconds(folder):
     """Analysis seconds of one run folder, summed over the ngspice logs in it."""
-    total = 0.0
-    found = False
-    for log in sorted(Path(folder).glob("*.log")):
-        for value in ANALYSIS_TIME.findall(log.read_text(errors="replace")):
-            total += float(value)
-            found = True
-    if not found:
-        raise RunTimeMissing(f"{folder}: no 'Total analysis time' line in its logs")
-    return total
+    return sum(log_seconds(folder).values())
 
 
 def collect(spec_folder):
-    """Seconds by (bench, corner), with mismatch samples added to their corner."""
+    """Seconds by (bench, corner), with mismatch samples added to their corner, and the longest process."""
     spec_folder = Path(spec_folder)
     if (spec_folder / "spec").is_dir():
         spec_folder = spec_folder / "spec"
@@ -37,18 +41,24 @@ def collect(spec_folder):
 
     table = defaultdict(lambda: [0.0, 0])
     missing = []
+    longest = (0.0, "")
     for folder in runs:
         bench = folder.parent.name
         sample = SAMPLE.match(folder.name)
         corner = f"{sample['corner']} (samples)" if sample else folder.name
         try:
-            seconds = run_seconds(folder)
+            seconds = log_seconds(folder)
         except RunTimeMissing as error:
             missing.append(str(error))
             continue
-        table[bench, corner][0] += seconds
+        table[bench, corner][0] += sum(seconds.values())
         table[bench, corner][1] += 1
-    return dict(table), missing
+
+        # keep the longest single ngspice process
+        log, value = max(seconds.items(), key=lambda item: item[1])
+        if value > longest[0]:
+            longest = (value, f"{bench} {folder.name} {log}")
+    return dict(table), missing, longest
 
 
 def main(argv=None):
@@ -57,7 +67,7 @@ def main(argv=None):
         print("usage: python3 -m talrin.runtime SIGNOFF_OUT_FOLDER", file=sys.stderr)
         return 2
     try:
-        table, missing = collect(argv[0])
+        table, missing, longest = collect(argv[0])
     except RunTimeMissing as error:
         print(f"runtime: {error}", file=sys.stderr)
         return 1
@@ -67,6 +77,10 @@ def main(argv=None):
     print("|---|---|---|---|")
     for (bench, corner), (seconds, runs) in sorted(table.items()):
         print(f"| {bench} | {corner} | {runs} | {seconds:.0f} |")
+    total = sum(seconds for seconds, runs in table.values())
+    seconds, label = longest
+    print(f"total ngspice seconds: {total:.0f}")
+    print(f"longest single ngspice run: {seconds:.0f} s ({label})")
     for line in missing:
         print(f"runtime: not recorded: {line}")
     return 1 if missing else 0

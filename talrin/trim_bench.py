@@ -24,7 +24,7 @@ VRST rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vdd)
-tran 20p 60n
+tran 20p 45n
 wrdata {name}.txt v(clk) i(vdd)
 rusage time
 .endc
