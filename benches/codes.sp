@@ -15,7 +15,7 @@ VT4 trim4_source 0 0
 VT5 trim5_source 0 0
 
 * kick one ring node off the symmetric point
-.ic v(xdut.xcore.xring.n1)=0
+.ic v(xdut.xcore.xring_n1)=0
 
 .control
 set wr_singlescale

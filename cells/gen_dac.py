@@ -2,8 +2,8 @@
 """Types out talrin_dac.spice, the regular unit array of the trim DAC."""
 from pathlib import Path
 
-REFERENCE_UNITS = 28
-BASE_UNITS = 37
+REFERENCE_UNITS = 36
+BASE_UNITS = 44
 BITS = 6
 UNIT = "w=0.6u l=3u as={jarea(0.6u)} ad={jarea(0.6u)} ps={jperim(0.6u)} pd={jperim(0.6u)}"
 SWITCH_UNITS = 8
@@ -28,7 +28,8 @@ def lines():
     yield ""
     yield f"* reference diode, {REFERENCE_UNITS} units: the bench sinks iref, so one unit carries iref/{REFERENCE_UNITS}"
     yield "* each unit 1.8 um2, about 2.1 % current sigma from the kit's mismatch, 0.17 unit at the"
-    yield "* 31-to-32 carry; 0.29 uA a unit holds the step under 8 MHz where the ring gains most"
+    yield "* 31-to-32 carry; 0.22 uA a unit holds the step under 8 MHz at the fast corner's lowest codes,"
+    yield "* where the ring gains most per microamp"
     for index in range(REFERENCE_UNITS):
         yield f"XMR{index} iref iref vdd vdd sg13_lv_pmos {UNIT}"
     yield ""
@@ -44,13 +45,6 @@ def lines():
         yield f"XS{bit} isum off{bit} d{bit} vdd sg13_lv_pmos {switch(2 ** bit)}"
         yield f"XIP{bit} off{bit} trim{bit} vdd vdd sg13_lv_pmos {INVERTER_P}"
         yield f"XIN{bit} off{bit} trim{bit} vss vss sg13_lv_nmos {INVERTER_N}"
-    yield ""
-    yield "* wiring; the gate line runs under the whole array"
-    yield "Ciref iref vss {wire(150)}"
-    yield "Cbase base vss {wire(10)}"
-    for bit in range(BITS):
-        yield f"Cd{bit} d{bit} vss {{wire({5 + 2 ** bit * 2})}}"
-        yield f"Coff{bit} off{bit} vss {{wire(8)}}"
     yield ".ends talrin_dac"
 
 

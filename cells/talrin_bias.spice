@@ -15,8 +15,4 @@ XMPD vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as={jfarea(2u,2)} ad={jfarea(
 
 * gate line isolation, keeps ring kickback off the summing node
 XRG isum vbn vss rppd w=0.5u l=19u
-
-* wiring
-Cisum isum vss {wire(20)}
-Cvbp vbp vss {wire(20)}
 .ends talrin_bias

@@ -18,8 +18,4 @@ X10 vdd vss vbn vbp n9 n10 talrin_stage
 X11 vdd vss vbn vbp n10 n11 talrin_stage
 X12 vdd vss vbn vbp n11 n12 talrin_stage
 X13 vdd vss vbn vbp n12 out talrin_stage
-
-* bias lines along the whole ring
-Cvbn vbn vss {wire(60)}
-Cvbp vbp vss {wire(60)}
 .ends talrin_ring

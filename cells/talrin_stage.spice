@@ -12,9 +12,4 @@ XMNS ns vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as={jfarea(2u,4)} ad={jfarea(
 * switching pair at minimum length; wider pairs load the previous stage more than they gain
 XMP out in ps vdd sg13_lv_pmos w=2u l=0.13u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
 XMN out in ns vss sg13_lv_nmos w=1u l=0.13u as={jarea(1u)} ad={jarea(1u)} ps={jperim(1u)} pd={jperim(1u)}
-
-* wiring, from the drawn core's extraction: 2.3 to 2.9 fF a ring node, 5.2 fF on ps, 2.7 fF on ns
-Cout out vss {wire(23)}
-Cps ps vss {wire(49)}
-Cns ns vss {wire(24)}
 .ends talrin_stage

@@ -8,19 +8,13 @@
 * so its own 1/gm adds little to the degeneration at the cold corner
 XMI drain vctrl source vss sg13_hv_nmos w=120u l=2u ng=12 as={jfarea(10u,7)} ad={jfarea(10u,6)} ps={jfperim(10u,7)} pd={jfperim(10u,6)}
 
-* degeneration, 4.2 kOhm of rsil in series with a triode LV NMOS of about 28 kOhm; the
+* degeneration, 12 kOhm of rsil in series with a triode LV NMOS of about 31 kOhm; the
 * NMOS's resistance falls at the slow, cold corner, where the ring gains least per microamp,
-* and rises at the fast, hot one, so the tuning gain spreads less over the corners
-XRS source middle vss rsil w=0.5u l=300u
-XMR middle vdd vss vss sg13_lv_nmos w=1u l=6u as={jarea(1u)} ad={jarea(1u)} ps={jperim(1u)} pd={jperim(1u)}
+* and rises at the fast, hot one; the rsil share keeps the gain at 1.32 V near that at 1.08 V
+XRS source middle vss rsil w=0.5u l=870u
+XMR middle vdd vss vss sg13_lv_nmos w=1u l=6.6u as={jarea(1u)} ad={jarea(1u)} ps={jperim(1u)} pd={jperim(1u)}
 
 * PMOS diode of one 2/1 um finger and mirror of two, so the input branch carries half the output
 XMPD drain drain vdd vdd sg13_lv_pmos w=2u l=1u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
 XMPM isum drain vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as={jfarea(2u,2)} ad={jfarea(2u,1)} ps={jfperim(2u,2)} pd={jfperim(2u,1)}
-
-* wiring
-Cdrain drain vss {wire(15)}
-Csource source vss {wire(20)}
-Cmiddle middle vss {wire(5)}
-Cvctrl vctrl vss {wire(10)}
 .ends talrin_vi

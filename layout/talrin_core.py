@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 GDS_PATH = ROOT / "build" / "gds" / "talrin_core.gds"
 PNG_PATH = ROOT / "doc" / "talrin_core_layout.png"
-LVS_CELLS = ROOT / "build" / "layout" / "cells"
 TOP = "talrin_core"
 PICTURE_PIXELS = 900
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -196,21 +195,6 @@ def read_netlists(folder):
                 params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
                 inside.elements.append((words[0], nodes[:-1], nodes[-1], params))
     return found
-
-
-def write_lvs_cells(source, target):
-    """Copies of the cells without their wire-load capacitors, which are estimates that nothing draws."""
-    target.mkdir(parents=True, exist_ok=True)
-    dropped = 0
-    for path in sorted(source.glob("*.spice")):
-        kept = []
-        for line in path.read_text().splitlines():
-            if re.match(r"\s*C\w*\s", line, re.I):
-                dropped += 1
-                continue
-            kept.append(line)
-        (target / path.name).write_text("\n".join(kept) + "\n")
-    return dropped
 
 
 def flatten(subcircuits, top):
@@ -1116,8 +1100,6 @@ def main(argv=None):
             raise LayoutError(f"no .subckt {arguments.cell} in {CELLS}")
         devices = flatten(subcircuits, arguments.cell)
         progress(f"read {len(devices)} devices of {arguments.cell} from {CELLS.relative_to(ROOT)}")
-        dropped = write_lvs_cells(CELLS, LVS_CELLS)
-        progress(f"wrote the cells for LVS to {LVS_CELLS.relative_to(ROOT)}, less {dropped} wire-load capacitors")
 
         layout = db.Layout()
         layout.dbu = 0.001

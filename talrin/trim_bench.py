@@ -19,7 +19,7 @@ IREF iref_source 0 8u
 VCTRL ctrl_source 0 {control}
 VRST rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
 {trims}
-.ic v(xdut.xcore.xring.n1)=0
+.ic v(xdut.xcore.xring_n1)=0
 .control
 set wr_singlescale
 set wr_vecnames
