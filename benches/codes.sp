@@ -38,8 +38,13 @@ repeat 64
   let level = supply*floor(code/32)
   alter vt5 dc = $&level
 
-  * run and keep the buffered clock
-  tran 20p 45n
+  * run and keep the buffered clock; the lowest codes run near 214 MHz at ss_1p32V_0C, so
+  * their window is longer to hold eight periods after the skip
+  if code < 8
+    tran 20p 60n
+  else
+    tran 20p 45n
+  end
   if code < 10
     set file = code_0{$&code}.txt
   else
