@@ -39,7 +39,12 @@ foreach name 07 08 15 16 31 32 47 48
   let level = supply*floor(code/32)
   alter vt5 dc = $&level
 
-  tran 20p 32n
+  * run longer at the lowest carry, whose slowest samples run near 300 MHz
+  if code < 10
+    tran 20p 40n
+  else
+    tran 20p 32n
+  end
   wrdata carry_{$name}.txt v(clk)
 end
 

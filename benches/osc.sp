@@ -20,7 +20,7 @@ ET5 trim5_source 0 vdd 0 1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
-tran 20p 200n uic
+tran 20p 300n uic
 wrdata osc.txt v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
 echo vdd = $&supply > osc.params
 echo ramp_end = 2e-8 >> osc.params
