@@ -38,13 +38,9 @@ repeat 64
   let level = supply*floor(code/32)
   alter vt5 dc = $&level
 
-  * run and keep the buffered clock; the lowest codes run near 214 MHz at ss_1p32V_0C, so
-  * their window is longer to hold eight periods after the skip
-  if code < 8
-    tran 20p 60n
-  else
-    tran 20p 45n
-  end
+  * run and keep the buffered clock; code 0 runs near 216 MHz at ss_1p32V_0C, and every code
+  * takes the same window so that neighbours are measured at the same time after the kick
+  tran 20p 50n
   if code < 10
     set file = code_0{$&code}.txt
   else
