@@ -15,20 +15,20 @@ all: test
 requirements:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# whole circuit at the typical corner: frequency, swing, gain and power
-sim: requirements
+# whole circuit, drawn core extracted, at the typical corner: frequency, swing, gain and power
+sim: requirements layout
 	$(SIGNOFF) sim signoff/talrin.toml osc tune --corner $(TYPICAL) --samples 0 --out build/sim/typical
 
-# blocks at DC, the bias, the ring and its spread at every corner, which no row needs
+# blocks at DC, the bias, the extracted ring's ceiling, the ring and its spread at every corner
 # a missed row makes signoff sim exit 1, so every corner runs and the exit is reported at the end
-characterise: requirements
+characterise: requirements layout
 	@status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/talrin.toml dc mirror ceiling ring spread --corner $$corner --out build/characterise/$$corner || { echo "signoff sim failed or missed a row at $$corner"; status=1; }; \
 		$(PYTHON) -m talrin.runtime build/characterise/$$corner || status=1; \
 	done; exit $$status
 
 # shortest bench of each block at the crossings that the corners leave out
-crossings: requirements
+crossings: requirements layout
 	$(PYTHON) -m talrin.crossings build/crossings
 
 # drawn core, its GDS, the schematic for LVS and the layout picture
