@@ -59,7 +59,7 @@ Every figure in this section is from one CI run: `.ci/run` in a fresh clone of c
 | ceiling: extracted ring, bias lines at the rails (MHz) | at least 700 | 1131.2 (431.2) | 710.5 (10.5) | 1155.1 (455.1) | 1112.7 (412.7) |
 | mirror: starving current against 3 isum, 2.5 to 20 uA (%) | at most 10 | 58.7 (-48.7), missed | 28.1 (-18.1), missed | 55.1 (-45.1), missed | 68.9 (-58.9), missed |
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The planted fault `tests/faults/lv_input.patch` redraws the input device as thin oxide, and the same run's fault check saw ctrl_leak fail. The phase-noise stretch row prints no figure until the model exists. The code range and both gain rows hold at ss_1p08V_0C now, except the upper-half gain, which misses by 5.4 MHz/V. The pushing row misses at ff_1p08V_100C, where the headroom sink takes most of the summed current at 1.32 V. `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The planted fault `tests/faults/lv_input.patch` redraws the input device as thin oxide, and the same run's fault check saw ctrl_leak fail. The phase-noise stretch row prints no figure until the model exists. The code range and the lower-half gain hold at ss_1p08V_0C, and the upper-half gain misses there by 5.4 MHz/V. The pushing row misses at ff_1p08V_100C, where the headroom sink takes most of the summed current at 1.32 V. `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
 After the supply ramp of `osc`, the frequency settles to within 0.2 % 169 to 189 ns after the start, and the bias lines to within 2 mV 108 to 135 ns after the ramp ends, over the four corners.
 
