@@ -71,18 +71,19 @@ After the supply ramp of `osc`, the frequency settles to within 0.2 % 169 to 189
 
 ### Mismatch by device group
 
-`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the committed schematics at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-25 (4 threads, 933 s). Four runs of the `pmos` group were ended by hand during that run, so the table gives no spread for that group. Its estimate from the kit's coefficients is 0.55 %. Budget and estimate are the design's allocation and the script's estimate from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.78 /V.
+`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the committed schematics at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-25 (4 threads, 791 s of wall time). Budget is the design's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.78 /V.
 
 | Group | Devices | Samples | Mean (MHz) | sigma/mean (%) | 90 % interval (%) | Share of variance (%) | Budget (%) | Estimate (%) |
 |---|---|---|---|---|---|---|---|---|
-| dac | reference diode, DAC units and switches | 30 | 470.73 | 0.31 | 0.25 to 0.39 |  | 0.8 |  |
-| input | HV input, rsil, triode NMOS, PMOS mirror | 30 | 470.66 | 0.81 | 0.67 to 1.04 |  | 0.8 |  |
-| nmos | NMOS master against starving NMOS | 30 | 471.86 | 2.73 | 2.26 to 3.50 |  | 1.5 | 2.41 |
-| pmos | NMOS copy and PMOS diode against starving PMOS | 26 of 30, 4 failed | | | | | 1.0 | 0.55 |
-| ring | ring switching pairs and buffer | 30 | 470.57 | 0.53 | 0.44 to 0.68 |  | 0.8 |  |
-| track | tracking sink | 30 | 469.98 | 2.40 | 1.98 to 3.07 |  |  |  |
-| flop | divide-by-two flop | 30 | 470.75 | 0.00 | 0.00 to 0.00 |  |  |  |
+| dac | reference diode, DAC units and switches | 30 | 470.73 | 0.31 | 0.25 to 0.39 | 0.6 | 0.8 |  |
+| input | HV input, rsil, triode NMOS, PMOS mirror | 30 | 470.66 | 0.81 | 0.67 to 1.04 | 4.5 | 0.8 |  |
+| nmos | NMOS master against starving NMOS | 30 | 471.86 | 2.73 | 2.26 to 3.50 | 51.1 | 1.5 | 2.41 |
+| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 470.71 | 0.61 | 0.50 to 0.78 | 2.5 | 1.0 | 0.55 |
+| ring | ring switching pairs and buffer | 30 | 470.57 | 0.53 | 0.44 to 0.68 | 1.9 | 0.8 |  |
+| track | tracking sink | 30 | 469.98 | 2.40 | 1.98 to 3.07 | 39.3 |  |  |
+| flop | divide-by-two flop | 30 | 470.75 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
 | all | every device | 30 | 467.30 | 3.70 | 3.06 to 4.74 |  | 2.2 |  |
+| root sum of squares | groups above | | | 3.82 | | | | |
 
 With every device's mismatch on, the schematics spread 3.70 % and the extracted core 3.28 % (`sigma` row above), against the 3 % limit and the design's budget of 2.2 %. The NMOS master and the headroom sink carry most of it (design notes, mismatch).
 
