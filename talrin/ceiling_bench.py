@@ -1,6 +1,5 @@
 """Ring ceiling on the extracted core."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,9 +12,9 @@ CORE = "talrin_core"
 
 # starving gates at the rails, buffer and divide-by-two flop as the load
 BODY = """
-VDD vdd 0 {{vdd}}
+VDD vdd 0 {vdd}
 VSS vss 0 0
-VBN vbn 0 {{vdd}}
+VBN vbn 0 {vdd}
 VBP vbp 0 0
 VCTRL vctrl 0 0.85
 IREF iref 0 8u
@@ -26,8 +25,8 @@ VT3 trim3 0 0
 VT4 trim4 0 0
 VT5 trim5 0 0
 XBUF vdd vss ring_out clk talrin_buffer
-VFLOP vdd_flop 0 {{vdd}}
-VRST rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
+VFLOP vdd_flop 0 {vdd}
+VRST rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 XFLOP div div_n clk div_n rst_n vdd_flop 0 sg13g2_dfrbp_1
 .ic v(xring_n1)=0
 .control
@@ -67,19 +66,16 @@ def open_core(netlist):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not all([folder, header, netlist, supply]):
+    environment = spice.signoff_environment()
+    if environment is None:
         progress("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
         return 2
-    supply = float(supply)
+    folder, header, netlist, supply = environment
 
     try:
         # run the opened core
         deck = "\n".join(["* Talrin ring ceiling, extracted", Path(header).read_text(),
-                          open_core(Path(netlist).read_text()), BODY.format(), ".end"]) + "\n"
+                          open_core(Path(netlist).read_text()), BODY, ".end"]) + "\n"
         spice.run(deck, folder, "ceiling")
 
         # measure the buffered clock after start-up

@@ -15,6 +15,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def signoff_environment():
+    """Run folder, header, netlist and supply that signoff gives a command bench, or None if any is unset."""
+    values = [os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")]
+    if not all(values):
+        return None
+    folder, header, netlist, supply = values
+    return folder, header, netlist, float(supply)
+
+
 def defined_cells(text):
     return {name.lower() for name in SUBCKT.findall(text)}
 

@@ -1,6 +1,5 @@
 """Code search on the transistors."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -80,14 +79,11 @@ class Bench:
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not all([folder, header, netlist, supply]):
+    environment = spice.signoff_environment()
+    if environment is None:
         print("trim: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
-    bench = Bench(folder, header, netlist, float(supply))
+    bench = Bench(*environment)
 
     try:
         # pick the code at the centre voltage
