@@ -1,6 +1,11 @@
-* Talrin frequency over all 64 codes
+* Talrin frequency over a run of codes
 
+* talrin.codes_bench runs this deck once for each run of 16 codes, so that no ngspice process
+* passes 15 minutes on the extracted core; it sets first_code and last_code in place of the line below
+.param first_code=0 last_code=15
 .csparam supply={vdd}
+.csparam first_code={first_code}
+.csparam last_code={last_code}
 .include $ROOT/benches/fixture.spice
 
 VDD vdd 0 {vdd}
@@ -21,8 +26,8 @@ VT5 trim5_source 0 0
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-let code = 0
-repeat 64
+let code = first_code
+while code <= last_code
 
   * drive the trim pins from the code's bits
   let level = supply*(code - 2*floor(code/2))
@@ -49,9 +54,6 @@ repeat 64
   wrdata $file v(clk)
   let code = code + 1
 end
-
-echo vdd = $&supply > codes.params
-echo skip = 3e-9 >> codes.params
 rusage time
 .endc
 .end
