@@ -43,9 +43,10 @@ while code <= last_code
   let level = supply*floor(code/32)
   alter vt5 dc = $&level
 
-  * run and keep the buffered clock; code 0 runs near 216 MHz at ss_1p32V_0C, and every code
-  * takes the same window so that neighbours are measured at the same time after the kick
-  tran 20p 50n
+  * run and keep the buffered clock; the slowest code, code 0 at ss_1p08V_0C, runs near 290 MHz,
+  * and 40 ns hold eight periods after the kick down to 216 MHz; every code takes the same window
+  * so that neighbours are measured at the same time after the kick
+  tran 20p 40n
   if code < 10
     set file = code_0{$&code}.txt
   else

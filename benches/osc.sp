@@ -1,14 +1,15 @@
-* Talrin start-up from a supply ramp, code 32
+* Talrin oscillation at code 32 and 0.85 V, from the operating point
 
-.param ramp=20n
+* The start-up from a supply ramp is the core deck's (signoff/talrin_core.toml); this deck
+* starts from the DC operating point with one ring node kicked, so the bias lines begin near
+* their settled values and each mismatch sample settles in a fraction of the ramp's time
 .csparam supply={vdd}
 .include $ROOT/benches/fixture.spice
 
-* supply, reference and code 32 rise together, with no initial condition
-VDD vdd 0 pwl(0 0 {ramp} {vdd})
-VCTRL ctrl_source 0 pwl(0 0 {ramp} 0.85)
-IREF iref_source 0 pwl(0 0 {ramp} 8u)
-VRST rst_n 0 pwl(0 0 {ramp+1n} 0 {ramp+1.05n} {vdd})
+VDD vdd 0 {vdd}
+VCTRL ctrl_source 0 0.85
+IREF iref_source 0 8u
+VRST rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 VT0 trim0_source 0 0
 VT1 trim1_source 0 0
 VT2 trim2_source 0 0
@@ -16,14 +17,17 @@ VT3 trim3_source 0 0
 VT4 trim4_source 0 0
 ET5 trim5_source 0 vdd 0 1
 
+* kick one ring node off the symmetric point
+.ic v(xdut.xcore.xring_n1)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
-tran 20p 300n uic
+tran 20p 120n
 wrdata osc.txt v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
 echo vdd = $&supply > osc.params
-echo ramp_end = 2e-8 >> osc.params
+echo ramp_end = 0 >> osc.params
 rusage time
 .endc
 .end

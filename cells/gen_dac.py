@@ -2,8 +2,8 @@
 """Types out talrin_dac.spice, the regular unit array of the trim DAC."""
 from pathlib import Path
 
-REFERENCE_UNITS = 36
-BASE_UNITS = 44
+REFERENCE_UNITS = 37
+BASE_UNITS = 45
 BITS = 6
 UNIT = "w=0.6u l=3u as={jarea(0.6u)} ad={jarea(0.6u)} ps={jperim(0.6u)} pd={jperim(0.6u)}"
 SWITCH_UNITS = 8
@@ -28,7 +28,7 @@ def lines():
     yield ""
     yield f"* reference diode, {REFERENCE_UNITS} units: the bench sinks iref, so one unit carries iref/{REFERENCE_UNITS}"
     yield "* each unit 1.8 um2, about 2.1 % current sigma from the kit's mismatch, 0.17 unit at the"
-    yield "* 31-to-32 carry; 0.22 uA a unit holds the step under 8 MHz at the fast corner's lowest codes,"
+    yield "* 31-to-32 carry; 0.216 uA a unit holds the step under 8 MHz at the fast corner's lowest codes,"
     yield "* where the ring gains most per microamp"
     for index in range(REFERENCE_UNITS):
         yield f"XMR{index} iref iref vdd vdd sg13_lv_pmos {UNIT}"
