@@ -61,7 +61,7 @@ Every figure in this section is from one CI run: `.ci/run` in a fresh clone of c
 
 The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The planted fault `tests/faults/lv_input.patch` redraws the input device as thin oxide, and the same run's fault check saw ctrl_leak fail. The phase-noise stretch row prints no figure until the model exists. The margins are small at four binding ends: code 0 at tt_1p20V_27C (1.5 MHz), code 63 at ss_1p08V_0C (2.8 MHz), the step at ff_1p08V_100C (0.22 MHz) and the upper-half gain at ss_1p08V_0C (1.4 MHz/V). The step at ff_1p08V_100C also moves by about 1 MHz with the length of the code window, because the lowest codes there are still settling at its end (design notes, design failures). The specification states the mismatch spread on the schematic, and there it is 3.21 % (mismatch table below), over its 3 %; that figure stands in `signoff/pending`. `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
-The `osc` bench starts from the DC operating point with one ring node kicked; its frequency settles to within 0.2 % 16.1 to 22.4 ns after the start, and the bias lines to within 2 mV 2.1 to 12.0 ns after it, over the four corners. The start-up from a supply ramp is the `core` deck's (below).
+The `osc` bench starts from the DC operating point with one ring node kicked; its frequency settles to within 0.2 % 16.1 to 22.4 ns after the start, and the bias lines to within 2 mV 2.1 to 12.0 ns after it, over the four corners. The start-up from a supply ramp is the `core` deck's (below): there the bias lines settle to within 2 mV 103 to 137 ns after the ramp, and the frequency to within 0.2 % 130 to 193 ns after the start.
 
 ### The drawn core
 
