@@ -21,6 +21,11 @@ def progress(text):
     print(f"codes: {text}", file=sys.stderr, flush=True)
 
 
+def runs():
+    """First and last code of each ngspice process, in order."""
+    return [(first, first + CODES_PER_RUN - 1) for first in range(0, post.CODE_COUNT, CODES_PER_RUN)]
+
+
 def body(first, last, text=None):
     """The deck's body for codes first to last: no title, no fixture include, no .end."""
     text = DECK.read_text() if text is None else text
@@ -42,8 +47,7 @@ def main():
 
     try:
         # run the codes in four processes, one after the other
-        for first in range(0, post.CODE_COUNT, CODES_PER_RUN):
-            last = first + CODES_PER_RUN - 1
+        for first, last in runs():
             progress(f"codes {first} to {last}")
             spice.run(spice.deck(body(first, last), header, netlist), folder, f"codes_{first:02d}_{last:02d}")
 

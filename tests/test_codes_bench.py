@@ -47,9 +47,10 @@ def test_committed_deck_has_its_range_line():
 
 
 def test_runs_cover_every_code_once():
-    firsts = list(range(0, post.CODE_COUNT, codes_bench.CODES_PER_RUN))
-    covered = [code for first in firsts for code in range(first, first + codes_bench.CODES_PER_RUN)]
+    runs = codes_bench.runs()
+    covered = [code for first, last in runs for code in range(first, last + 1)]
     assert covered == list(range(post.CODE_COUNT))
+    assert len(runs) == 4
 
 
 def test_main_fails_without_signoff_environment(monkeypatch):
