@@ -1,12 +1,17 @@
-"""Code search on the transistors."""
+"""Trim on the model, then the transistors at the picked code."""
 
+import os
 import sys
 from pathlib import Path
 
-from talrin import measure, spice
+from talrin import counter, measure, model, phase_noise, spice, trim
 
 TARGET_MHZ = 400.0
 BITS = 6
+FIT_CODES = [0, 21, 42, 63]
+
+# window phase of the model's counter against the VCO; the procedure's tests sweep every phase
+PHASE = 0.5
 CENTRE = 0.85
 SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(11)]
 SKIP = 3e-9
@@ -67,45 +72,76 @@ class Bench:
         self.results[key] = (frequency, power)
         return self.results[key]
 
-    def search(self):
-        """Successive approximation to the highest code at or below the target, then the nearer neighbour."""
-        code = 0
-        for bit in reversed(range(BITS)):
-            trial = code | 1 << bit
-            if self.point(trial, CENTRE)[0] <= TARGET_MHZ:
-                code = trial
-        candidates = [code] + ([code + 1] if code < 2 ** BITS - 1 else [])
-        return min(candidates, key=lambda candidate: abs(self.point(candidate, CENTRE)[0] - TARGET_MHZ))
-
 
 def main():
     environment = spice.signoff_environment()
     if environment is None:
         print("trim: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
+    folder, header, netlist, supply = environment
     bench = Bench(*environment)
 
     try:
-        # pick the code at the centre voltage
-        code = bench.search()
-        frequency, power = bench.point(code, CENTRE)
+        # block currents and the ring curve from the extracted core
+        progress("DC runs of the input stage, DAC, sink and bias")
+        currents = model.block_currents(folder, header, netlist, supply)
+        fitted = [bench.point(code, CENTRE)[0] for code in FIT_CODES]
+        ring = model.RingCurve.fit([currents.total(code, CENTRE) for code in FIT_CODES], fitted)
+        vco = model.Model(currents, ring)
+        progress(f"ring curve: f_max {ring.f_max:.1f} MHz, offset {ring.offset * 1e6:.3f} uA, "
+                 f"knee {ring.knee * 1e6:.3f} uA")
 
-        # sweep the control window at that code
+        # run the procedure on the model's counter
+        picked = trim.trim(counter.ModelCounter(lambda code: vco.frequency(code) * 1e6, PHASE))
+        code = picked.code
+        modelled = vco.frequency(code)
+
+        # transistors at the picked code
+        frequency, power = bench.point(code, CENTRE)
         sweep = [bench.point(code, control)[0] for control in SWEEP]
         low = measure.gain(0.80, sweep[0], CENTRE, sweep[5])
         high = measure.gain(CENTRE, sweep[5], 0.90, sweep[10])
         least_step = measure.steps(sweep)[0]
-    except (spice.SimulationError, measure.MeasureError, KeyError) as error:
+
+        # compare the model with points that its fit never used
+        held_out = []
+        for control, measured in zip(SWEEP, sweep):
+            if code in FIT_CODES and control == CENTRE:
+                continue
+            error = (vco.frequency(code, control) - measured) / measured * 100
+            held_out.append(error)
+            progress(f"held out: code {code}, control {control:.2f} V: model {vco.frequency(code, control):.2f} "
+                     f"MHz, transistors {measured:.2f} MHz, {error:+.2f} %")
+
+        # phase-noise estimate from the bias chain's noise and the ring's thermal bound
+        noise = phase_noise.noise_run(folder, header, netlist, supply, code)
+        for line, (referred, shares) in noise.items():
+            listed = ", ".join(f"{group} {share:.1f} %" for group, share in sorted(shares.items(), key=lambda item: -item[1]))
+            progress(f"noise on {line}, referred to isum: {referred * 1e12:.3f} pA/rtHz; shares {listed}")
+        # the ring and buffer draw what the bias blocks leave of the macro's supply current
+        ring_power = power * 1e-6 - supply * currents.supply[code]
+        estimate, bias_part, ring_part = phase_noise.estimate(
+            ring.slope(currents.total(code, CENTRE)) * 1e6, noise["vbn"][0], noise["vbp"][0],
+            frequency * 1e6, ring_power, power * 1e-6, float(os.environ.get("SIGNOFF_TEMP", "27")))
+        progress(f"phase noise estimate at 1 MHz: {estimate:.1f} dBc/Hz (bias chain {bias_part:.1f}, "
+                 f"ring and buffer at the thermal bound {ring_part:.1f})")
+    except (spice.SimulationError, measure.MeasureError, model.ModelError, phase_noise.NoiseError,
+            trim.TrimError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
     print(f"code = {code}")
+    print(f"f_model_mhz = {modelled:.3f}")
     print(f"f_picked_mhz = {frequency:.3f}")
+    print(f"model_err_pct = {abs(modelled - TARGET_MHZ) / TARGET_MHZ * 100:.3f}")
     print(f"freq_err_pct = {abs(frequency - TARGET_MHZ) / TARGET_MHZ * 100:.3f}")
+    print(f"model_agree_pct = {abs(modelled - frequency) / frequency * 100:.3f}")
+    print(f"held_out_err_pct = {max(abs(error) for error in held_out):.3f}")
     print(f"kvco_low_mhz_per_v = {low:.1f}")
     print(f"kvco_high_mhz_per_v = {high:.1f}")
     print(f"tuning_min_step_mhz = {least_step:.3f}")
     print(f"power_uw = {power:.2f}")
+    print(f"pn_1mhz_dbc = {estimate:.2f}")
     return 0
 
 

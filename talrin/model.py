@@ -1,0 +1,169 @@
+"""Talrin frequency model."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from talrin import spice
+
+CODES = 64
+BITS = 6
+CONTROL_SWEEP = [round(0.75 + 0.01 * step, 2) for step in range(21)]
+CENTRE = 0.85
+
+# f = F(I), with I = I_dac(code) + I_vi(vctrl) - I_sink(code), the current into the NMOS master
+DC_BODY = """
+VDD vdd 0 {vdd}
+VCTRL vctrl 0 {centre}
+IREF iref 0 8u
+{trims}
+Xvi vdd 0 vctrl vi_out talrin_vi
+Vvi vi_out isum 0
+Xdac vdd 0 iref dac_out trim0 trim1 trim2 trim3 trim4 trim5 talrin_dac
+Vdac dac_out isum 0
+Xtrack vdd 0 sink talrin_track
+Vsink isum sink 0
+Xbias vdd 0 isum vbn vbp talrin_bias
+.control
+{steps}
+.endc
+"""
+
+
+class ModelError(ValueError):
+    pass
+
+
+def trim_sources(code, supply):
+    return "\n".join(f"VT{bit} trim{bit} 0 {supply if code >> bit & 1 else 0}" for bit in range(BITS))
+
+
+def block_deck(body, header, netlist):
+    """Header, cells and body, with no fixture: the blocks are instantiated by the body."""
+    return "\n".join(["* Talrin block currents", Path(header).read_text(), Path(netlist).read_text(), body, ".end"]) + "\n"
+
+
+def dc_steps(supply):
+    """Control lines: every code at the centre voltage, then the control sweep at code 32."""
+    lines = []
+    for code in range(CODES):
+        for bit in range(BITS):
+            lines.append(f"alter vt{bit} dc = {supply if code >> bit & 1 else 0}")
+        lines.append("op")
+        lines.append(f'echo "code {code} $&i(vdac) $&i(vvi) $&i(vsink) $&i(vdd)"')
+    for bit in range(BITS):
+        lines.append(f"alter vt{bit} dc = {supply if 32 >> bit & 1 else 0}")
+    for control in CONTROL_SWEEP:
+        lines.append(f"alter vctrl dc = {control}")
+        lines.append("op")
+        lines.append(f'echo "control {control} $&i(vdac) $&i(vvi) $&i(vsink) $&i(vdd)"')
+    return "\n".join(lines)
+
+
+@dataclass
+class Currents:
+    """Block currents in amperes from the DC runs of the schematic blocks."""
+    dac: np.ndarray
+    sink: np.ndarray
+    supply: np.ndarray
+    control: np.ndarray
+    vi: np.ndarray
+
+    def vi_at(self, control):
+        if not self.control[0] <= control <= self.control[-1]:
+            raise ModelError(f"control {control} V lies outside the DC sweep")
+        return float(np.interp(control, self.control, self.vi))
+
+    def total(self, code, control):
+        if not 0 <= code < CODES:
+            raise ModelError(f"code {code} lies outside 0 to {CODES - 1}")
+        return float(self.dac[code] + self.vi_at(control) - self.sink[code])
+
+
+def read_currents(log_text):
+    """Currents from the echo lines of the DC run; every code and control point must be there."""
+    codes, controls = {}, {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) != 6 or fields[0] not in ("code", "control"):
+            continue
+        try:
+            key = float(fields[1])
+            values = [float(value) for value in fields[2:]]
+        except ValueError as error:
+            raise ModelError(f"garbled current line: {line!r}") from error
+        if not all(np.isfinite(values)):
+            raise ModelError(f"current line not finite: {line!r}")
+        (codes if fields[0] == "code" else controls)[key] = values
+    if sorted(codes) != list(range(CODES)):
+        raise ModelError(f"the DC run gave {len(codes)} of {CODES} codes")
+    if sorted(controls) != CONTROL_SWEEP:
+        raise ModelError(f"the DC run gave {len(controls)} of {len(CONTROL_SWEEP)} control points")
+    by_code = np.array([codes[code] for code in range(CODES)])
+    by_control = np.array([controls[control] for control in CONTROL_SWEEP])
+    # the supply source's current flows into its positive node, so the blocks draw its negative
+    return Currents(dac=by_code[:, 0], sink=by_code[:, 2], supply=-by_code[:, 3], control=np.array(CONTROL_SWEEP),
+                    vi=by_control[:, 1])
+
+
+def block_currents(folder, header, netlist, supply):
+    body = DC_BODY.format(vdd="{vdd}", centre=CENTRE, trims=trim_sources(0, supply), steps=dc_steps(supply))
+    log = spice.run(block_deck(body, header, netlist), folder, "blocks")
+    return read_currents(log.read_text())
+
+
+def ring_law(current, f_max, offset, knee):
+    """Frequency of the ring against the master's current: it follows the current, then saturates."""
+    excess = current - offset
+    return f_max * excess / (excess + knee)
+
+
+@dataclass
+class RingCurve:
+    f_max: float
+    offset: float
+    knee: float
+
+    @classmethod
+    def fit(cls, currents, frequencies):
+        currents = np.asarray(currents, float)
+        frequencies = np.asarray(frequencies, float)
+        if currents.size < 4 or currents.size != frequencies.size:
+            raise ModelError("the ring curve needs at least four points of current and frequency")
+        if np.any(np.diff(currents) <= 0):
+            raise ModelError("the fitting currents must rise")
+
+        # start from a line through the end points, which the law approaches for a large knee
+        slope = (frequencies[-1] - frequencies[0]) / (currents[-1] - currents[0])
+        offset = currents[0] - frequencies[0] / slope
+        start = (4 * frequencies[-1], offset, 4 * frequencies[-1] / slope)
+        try:
+            values, _ = curve_fit(ring_law, currents, frequencies, p0=start, maxfev=20000)
+        except RuntimeError as error:
+            raise ModelError(f"the ring curve did not fit: {error}") from error
+        curve = cls(*map(float, values))
+        if curve.f_max <= 0 or curve.knee <= 0 or np.any(currents <= curve.offset):
+            raise ModelError(f"the ring curve fitted to an unphysical law: {curve}")
+        return curve
+
+    def __call__(self, current):
+        return ring_law(current, self.f_max, self.offset, self.knee)
+
+    def slope(self, current):
+        """dF/dI in frequency units per ampere."""
+        excess = current - self.offset
+        return self.f_max * self.knee / (excess + self.knee) ** 2
+
+
+@dataclass
+class Model:
+    currents: Currents
+    ring: RingCurve
+
+    def frequency(self, code, control=CENTRE):
+        return float(self.ring(self.currents.total(code, control)))
+
+    def gain(self, code, low, high):
+        return (self.frequency(code, high) - self.frequency(code, low)) / (high - low)
