@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p32V_0C ff_1p08V_100C
 
-.PHONY: all requirements sim characterise crossings layout rules test pytest signoff runtime pending dac clean
+.PHONY: all requirements sim characterise crossings layout rules logic flow test pytest signoff runtime pending dac clean
 
 all: test
 
@@ -38,6 +38,14 @@ layout:
 # the kit's latch-up tie distance and wide-metal spacing, measured on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/talrin_core.gds
+
+# divider and counter in Icarus: self-checking testbench and reset test
+logic:
+	$(PYTHON) -m talrin.logic_bench
+
+# counter logic through the stock OpenROAD flow to a routed design, timed at the slow and fast corners
+flow:
+	$(PYTHON) -m talrin.flow_bench
 
 # unit tests, the drawn core's own rules, sign-off of every configuration, then what stays open
 test: pytest rules signoff runtime pending
