@@ -3,7 +3,7 @@
 from pathlib import Path
 
 REFERENCE_UNITS = 37
-BASE_UNITS = 45
+BASE_UNITS = 43
 BITS = 6
 UNIT = "w=0.6u l=3u as={jarea(0.6u)} ad={jarea(0.6u)} ps={jperim(0.6u)} pd={jperim(0.6u)}"
 SWITCH_UNITS = 8
