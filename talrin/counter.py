@@ -6,6 +6,9 @@ REFERENCE_HZ = 25e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 # start's two synchroniser flops, its edge detect, the clear and one period for the clear to lift
 START_PERIODS = 5
+
+# done of the last count falls only once start has crossed the synchroniser, on the third edge
+CLEAR_PERIODS = 3
 WINDOW_PERIODS = 16
 SETTLE_PERIODS = 4
 FULL_SCALE = 511
@@ -30,6 +33,7 @@ class ModelCounter:
         # keep the clock in whole picoseconds, so that a sum of reference-period waits lands
         # exactly on the end of a count instead of a rounding error short of it
         self.now = 0
+        self.started = None
         self.finish = None
         self.pending = 0
         self.held = 0
@@ -48,17 +52,21 @@ class ModelCounter:
 
     def start(self):
         # hold the last count until this one is done, as the register does
-        if self.done():
+        stale = self.done()
+        if stale:
             self.held = self.pending
         self.pending = self.reading(self.code)
+        self.started = self.now if stale else None
         self.finish = self.now + picoseconds((START_PERIODS + WINDOW_PERIODS + SETTLE_PERIODS) * REFERENCE_PERIOD)
         self.events.append(("start", self.code))
 
     def done(self):
+        if self.started is not None and self.now < self.started + picoseconds(CLEAR_PERIODS * REFERENCE_PERIOD):
+            return True
         return self.finish is not None and self.now >= self.finish
 
     def count(self):
-        return self.pending if self.done() else self.held
+        return self.pending if self.finish is not None and self.now >= self.finish else self.held
 
     def reading(self, code):
         """The count at one code: the divided clock's cycles in the window, offset by the window phase."""

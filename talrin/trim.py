@@ -69,6 +69,15 @@ def trim(counter: Counter) -> Trim:
         counter.set_code(code)
         counter.wait(SETTLE)
         counter.start()
+
+        # done of the last count stays high until start has crossed the synchroniser
+        for _ in range(POLLS):
+            if not counter.done():
+                break
+            counter.wait(REFERENCE_PERIOD)
+        else:
+            raise DoneTimeout(f"code {code}: done did not fall within {POLLS} reference periods of start "
+                              f"(readings so far {readings})")
         for _ in range(POLLS):
             if counter.done():
                 break

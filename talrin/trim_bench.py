@@ -28,7 +28,7 @@ VRST rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vdd)
-tran 20p 45n
+{temperature}tran 20p 45n
 wrdata {name}.txt v(clk) i(vdd)
 rusage time
 .endc
@@ -47,16 +47,18 @@ class Bench:
         self.supply = supply
         self.results = {}
 
-    def point(self, code, control):
-        """Frequency in MHz and macro power in uW at one code and control voltage."""
-        key = (code, control)
+    def point(self, code, control, temperature=None):
+        """Frequency in MHz and macro power in uW at one code and control voltage, at the corner's
+        temperature or at another one."""
+        key = (code, control, temperature)
         if key in self.results:
             return self.results[key]
 
         # write and run the deck
         trims = "\n".join(f"VT{bit} trim{bit}_source 0 {self.supply if code >> bit & 1 else 0}" for bit in range(BITS))
-        name = f"code{code:02d}_{int(round(control * 1000))}mv"
-        body = BODY.format(control=control, trims=trims, name=name)
+        name = f"code{code:02d}_{int(round(control * 1000))}mv" + ("" if temperature is None else f"_{temperature:g}c")
+        setting = "" if temperature is None else f"option temp={temperature:g}\n"
+        body = BODY.format(control=control, trims=trims, name=name, temperature=setting)
         spice.run(spice.deck(body, self.header, self.netlist), self.folder, name)
 
         # measure the last periods after start-up
@@ -68,7 +70,8 @@ class Bench:
             raise measure.MeasureError(f"{name}: {len(rises)} rising edges, need {PERIODS + 1}")
         frequency = measure.frequency(time, clock, self.supply / 2, PERIODS) / 1e6
         power = -measure.average(time, current, rises[-PERIODS - 1], rises[-1]) * self.supply * 1e6
-        progress(f"code {code:2d}, control {control:.2f} V: {frequency:.2f} MHz, {power:.1f} uW")
+        where = "" if temperature is None else f" at {temperature:g} C"
+        progress(f"code {code:2d}, control {control:.2f} V{where}: {frequency:.2f} MHz, {power:.1f} uW")
         self.results[key] = (frequency, power)
         return self.results[key]
 
@@ -90,6 +93,7 @@ def main():
         vco = model.Model(currents, ring)
         progress(f"ring curve: f_max {ring.f_max:.1f} MHz, offset {ring.offset * 1e6:.3f} uA, "
                  f"knee {ring.knee * 1e6:.3f} uA")
+        residual = max(abs(vco.frequency(code) - measured) / measured * 100 for code, measured in zip(FIT_CODES, fitted))
 
         # run the procedure on the model's counter
         picked = trim.trim(counter.ModelCounter(lambda code: vco.frequency(code) * 1e6, PHASE))
@@ -102,6 +106,11 @@ def main():
         low = measure.gain(0.80, sweep[0], CENTRE, sweep[5])
         high = measure.gain(CENTRE, sweep[5], 0.90, sweep[10])
         least_step = measure.steps(sweep)[0]
+
+        # drift of the trimmed part from 0 to 100 C, at the corner's process and supply
+        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+        ends = [frequency if corner_temperature == end else bench.point(code, CENTRE, end)[0] for end in (0, 100)]
+        drift = (ends[1] - ends[0]) / 100
 
         # compare the model with points that its fit never used
         held_out = []
@@ -122,7 +131,7 @@ def main():
         ring_power = power * 1e-6 - supply * currents.supply[code]
         estimate, bias_part, ring_part = phase_noise.estimate(
             ring.slope(currents.total(code, CENTRE)) * 1e6, noise["vbn"][0], noise["vbp"][0],
-            frequency * 1e6, ring_power, power * 1e-6, float(os.environ.get("SIGNOFF_TEMP", "27")))
+            frequency * 1e6, ring_power, power * 1e-6, corner_temperature)
         progress(f"phase noise estimate at 1 MHz: {estimate:.1f} dBc/Hz (bias chain {bias_part:.1f}, "
                  f"ring and buffer at the thermal bound {ring_part:.1f})")
     except (spice.SimulationError, measure.MeasureError, model.ModelError, phase_noise.NoiseError,
@@ -136,11 +145,13 @@ def main():
     print(f"model_err_pct = {abs(modelled - TARGET_MHZ) / TARGET_MHZ * 100:.3f}")
     print(f"freq_err_pct = {abs(frequency - TARGET_MHZ) / TARGET_MHZ * 100:.3f}")
     print(f"model_agree_pct = {abs(modelled - frequency) / frequency * 100:.3f}")
+    print(f"fit_residual_pct = {residual:.3f}")
     print(f"held_out_err_pct = {max(abs(error) for error in held_out):.3f}")
     print(f"kvco_low_mhz_per_v = {low:.1f}")
     print(f"kvco_high_mhz_per_v = {high:.1f}")
     print(f"tuning_min_step_mhz = {least_step:.3f}")
     print(f"power_uw = {power:.2f}")
+    print(f"drift_mhz_per_k = {drift:.4f}")
     print(f"pn_1mhz_dbc = {estimate:.2f}")
     return 0
 

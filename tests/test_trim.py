@@ -88,16 +88,38 @@ def test_done_rises_25_reference_periods_after_start():
     assert model.done()
     assert model.count() == 128
 
-    # second count holds the first until done, and start clears done
+    # second count holds the first until done; the old done stays high until the third edge
     model.set_code(20)
     model.start()
+    for _ in range(3):
+        assert model.done()
+        assert model.count() == 128
+        model.wait(PERIOD)
     assert not model.done()
     assert model.count() == 128
-    model.wait(24 * PERIOD)
+    model.wait(21 * PERIOD)
     assert not model.done()
     model.wait(PERIOD)
     assert model.done()
     assert model.count() == 160
+
+
+def test_procedure_never_reads_the_last_count_again():
+    # each code reads a count of its own, so a stale reading would repeat the code before it
+    part = counter.ModelCounter(lambda code: (300e6 + code * 4e6))
+    result = trim.trim(part)
+    truth = {code: part.reading(code) for code, _ in result.readings}
+    assert result.readings == [(code, truth[code]) for code, _ in result.readings]
+
+
+class StuckDone(counter.ModelCounter):
+    def done(self):
+        return True
+
+
+def test_done_that_never_falls_is_refused():
+    with pytest.raises(trim.DoneTimeout, match="did not fall"):
+        trim.trim(StuckDone(lambda code: 300e6 + code * 4e6))
 
 
 def test_waits_are_recorded():
