@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p32V_0C ff_1p08V_100C
 
-.PHONY: all requirements sim characterise crossings layout rules logic flow test pytest signoff runtime pending dac clean
+.PHONY: all requirements sim characterise crossings layout rules logic flow plots test pytest signoff runtime pending dac clean
 
 all: test
 
@@ -46,6 +46,10 @@ logic:
 # counter logic through the stock OpenROAD flow to a routed design, timed at the slow and fast corners
 flow:
 	$(PYTHON) -m talrin.flow_bench
+
+# datasheet plots from the last sign-off run
+plots: requirements
+	$(PYTHON) doc/plots.py build/signoff/talrin $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 # unit tests, the drawn core's own rules, sign-off of every configuration, then what stays open
 test: pytest rules signoff runtime pending
