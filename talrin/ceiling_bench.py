@@ -66,9 +66,8 @@ def open_core(netlist):
 
 
 def main():
-    environment = spice.signoff_environment()
+    environment = spice.signoff_environment("ceiling")
     if environment is None:
-        progress("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
         return 2
     folder, header, netlist, supply = environment
 

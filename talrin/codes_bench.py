@@ -38,9 +38,8 @@ def body(first, last, text=None):
 
 
 def main():
-    environment = spice.signoff_environment()
+    environment = spice.signoff_environment("codes")
     if environment is None:
-        print("codes: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
     folder, header, netlist, supply = environment
     folder = Path(folder)

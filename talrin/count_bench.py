@@ -69,9 +69,8 @@ def true_count(wave, supply):
 
 
 def main():
-    environment = spice.signoff_environment()
+    environment = spice.signoff_environment("count")
     if environment is None:
-        print("count: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
     folder, header, netlist, supply = environment
 

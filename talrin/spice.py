@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -15,10 +16,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-def signoff_environment():
+def signoff_environment(bench):
     """Run folder, header, netlist and supply that signoff gives a command bench, or None if any is unset."""
-    values = [os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")]
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    values = [os.environ.get(name) for name in names]
     if not all(values):
+        print(f"{bench}: {', '.join(names[:-1])} and {names[-1]} must be set", file=sys.stderr)
         return None
     folder, header, netlist, supply = values
     return folder, header, netlist, float(supply)

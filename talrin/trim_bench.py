@@ -77,9 +77,8 @@ class Bench:
 
 
 def main():
-    environment = spice.signoff_environment()
+    environment = spice.signoff_environment("trim")
     if environment is None:
-        print("trim: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
     folder, header, netlist, supply = environment
     bench = Bench(*environment)

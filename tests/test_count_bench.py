@@ -62,3 +62,10 @@ def test_body_drops_title_include_and_end():
     assert ".include" not in text
     assert ".end\n" not in text.replace(".endc", "")
     assert "d_cosim" in text
+
+
+def test_main_fails_without_signoff_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert count_bench.main() == 2
+    assert "count: SIGNOFF_DIR" in capsys.readouterr().err
