@@ -32,7 +32,7 @@ The analog macro ``talrin`` has these pins.
      - output
      - oscillator clock, full swing, for the clock pin of the divide-by-two flop
 
-The counter logic ``talrin_freqcount`` (``rtl/``) is synthesisable SystemVerilog. It contains the divide-by-two flop ``talrin_div2``, which is to be timed at 1 GHz, and the counter ``talrin_counter``, to be timed at 500 MHz. The flow rows that check these clocks are not yet measured (see Results).
+The counter logic ``talrin_freqcount`` (``rtl/``) is synthesisable SystemVerilog. It contains the divide-by-two flop ``talrin_div2``, timed at 1 GHz, and the counter ``talrin_counter``, timed at 500 MHz, in the stock OpenROAD flow (see Results).
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +90,13 @@ Trim procedure
 The procedure is ``talrin.trim.trim`` in the ``talrin`` Python package. It reads the part through an object that you write for your tester, and returns the picked code, its count and every reading. The target count is 128, which is 400 MHz (one count is 3.125 MHz).
 
 #. Wait 2 us. Call the procedure once the supply, the reference current and ``ref_clk`` are applied.
-#. Read codes 0 and 63. Each reading sets the code, waits 2 us for the ring to settle, starts a count and polls ``done`` once every reference period.
+#. Read codes 0 and 63. Each reading sets the code, waits 2 us for the ring to settle, starts a count, waits for ``done`` to fall and then for it to rise, polling once every reference period.
 #. Stop unless the count of code 0 is at most 128 and the count of code 63 at least 128.
 #. Search the six bits from ``trim5`` down, keeping each bit whose code reads at most 128.
 #. Compare the code found with the next code up and keep the one whose count lies nearer 128, the lower one on a tie.
 #. Stop unless the kept count is within 2 of 128.
 
-A trim takes at most eight readings, about 26 us of settling and counting plus your tester's own overhead. Every error is a subclass of ``talrin.trim.TrimError``, and its message gives the codes and counts involved.
+A trim takes at most nine readings, each 2 us of settling and about 1 us of counting, plus your tester's own overhead. Every error is a subclass of ``talrin.trim.TrimError``, and its message gives the codes and counts involved.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ A trim takes at most eight readings, about 26 us of settling and counting plus y
    * - ``OutOfRange``
      - codes 0 and 63 do not bracket a count of 128
    * - ``DoneTimeout``
-     - ``done`` is not high after 64 polls, one reference period apart
+     - ``done`` does not fall, or does not rise again, within 64 polls one reference period apart
    * - ``FallingCount``
      - a higher code reads two or more counts below any lower code read so far. One count lower is accepted, because the window's phase moves a reading by one.
    * - ``OffTarget``
@@ -130,7 +130,7 @@ Your tester implements the ``talrin.trim.Counter`` interface.
    * - ``count()``
      - return ``count[8:0]`` as an integer
 
-Note that ``done`` stays high from the previous count until the third reference edge after ``start`` rises, and the procedure polls ``done`` as soon as ``start()`` returns. If ``start()`` returns earlier, the procedure reads the previous count. A sketch of a tester's counter follows, where ``pins`` stands for your tester's own pin access.
+Note that ``done`` stays high from the previous count until the third reference edge after ``start`` rises. The procedure waits for it to fall before it waits for the new count, so a ``start()`` that returns at once is safe. A sketch of a tester's counter follows, where ``pins`` stands for your tester's own pin access.
 
 .. code-block:: python
 
@@ -200,9 +200,9 @@ The sequence below counts the rising edges of ``ref_clk`` from the first one aft
 Results
 -------
 
-Every figure in this section is from the CI run of commit 4562718, which simulated the drawn core after extraction with the schematic buffer and flop. The view column gives the specification's view of each row. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). In that run the trim bench picked the code by a search on the extracted transistors. The trim procedure on the model was not part of that run.
+Every figure in this section is from the CI run of commit 4ba25a5, which simulated the drawn core after extraction with the schematic buffer and flop, and the schematics of the input stage, DAC, sink and bias at DC for the model. The view column gives the specification's view of each row. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed).
 
-.. list-table:: Results, CI run of commit 4562718
+.. list-table:: Results, CI run of commit 4ba25a5
    :header-rows: 1
 
    * - Row
@@ -215,7 +215,7 @@ Every figure in this section is from the CI run of commit 4562718, which simulat
    * - Tuning over 0.80 to 0.90 V at code 32 (MHz)
      - 35 to 100
      - not stated
-     - 68.3 (31.7)
+     - 70.6 (29.4)
      -
      -
      -
@@ -225,144 +225,173 @@ Every figure in this section is from the CI run of commit 4562718, which simulat
      - 104.4 (14.4)
      - 109.7 (19.7)
      - 104.4 (14.4)
-     - 103.6 (13.6)
-   * - Code picked on the transistors
-     -
-     -
+     - 103.5 (13.5)
+   * - Code picked by the procedure on the model
+     - 
+     - 
      - 8
-     - 40
+     - 41
      - 18
      - 9
-   * - Picked code off 400 MHz (%)
+   * - Model at the picked code off 400 MHz (%)
+     - at most 2
+     - model
+     - 0.35 (1.65)
+     - 0.04 (1.96)
+     - 0.41 (1.59)
+     - 0.72 (1.28)
+   * - Transistors at the picked code off 400 MHz (%)
      - at most 4
      - extracted
-     - 0.16 (3.84)
-     - 0.09 (3.91)
-     - 0.09 (3.91)
-     - 0.53 (3.47)
+     - 0.21 (3.79)
+     - 0.07 (3.93)
+     - 0.30 (3.70)
+     - 0.57 (3.43)
+   * - Model against the transistors at the picked code (%)
+     - at most 2
+     - extracted
+     - 0.14 (1.86)
+     - 0.11 (1.90)
+     - 0.11 (1.89)
+     - 0.15 (1.85)
    * - Code 0 (MHz)
      - at most 360
      - extracted
-     - 358.5 (1.5)
-     - 291.7 (68.3)
-     - 311.2 (48.8)
-     - 338.3 (21.7)
+     - 356.8 (3.2)
+     - 289.4 (70.6)
+     - 309.2 (50.8)
+     - 333.8 (26.2)
    * - Code 63 (MHz)
      - at least 440
      - extracted
-     - 607.6 (167.6)
-     - 442.8 (2.8)
-     - 563.3 (123.3)
-     - 643.5 (203.5)
+     - 606.7 (166.7)
+     - 441.7 (1.7)
+     - 562.3 (122.3)
+     - 641.3 (201.3)
    * - Least step between codes (MHz)
      - at least 0
      - schematic
-     - 2.90 (2.90)
-     - 1.63 (1.63)
-     - 3.00 (3.00)
-     - 3.04 (3.04)
+     - 2.83 (2.83)
+     - 1.65 (1.65)
+     - 3.03 (3.03)
+     - 2.98 (2.98)
    * - Largest step between codes (MHz)
      - at most 8
      - schematic
-     - 5.56 (2.44)
-     - 3.31 (4.69)
      - 5.59 (2.41)
-     - 7.78 (0.22)
+     - 3.33 (4.67)
+     - 5.62 (2.38)
+     - 7.86 (0.14)
    * - Gain, 0.80 to 0.85 V, picked code (MHz/V)
      - 350 to 1000
      - schematic
-     - 955.5 (44.5)
-     - 385.6 (35.6)
-     - 913.1 (86.9)
-     - 887.5 (112.5)
+     - 990.5 (9.5)
+     - 396.6 (46.6)
+     - 952.5 (47.5)
+     - 917.9 (82.1)
    * - Gain, 0.85 to 0.90 V, picked code (MHz/V)
      - 350 to 1000
      - schematic
-     - 850.3 (149.7)
-     - 351.4 (1.4)
-     - 833.2 (166.8)
-     - 779.2 (220.8)
+     - 876.7 (123.3)
+     - 360.0 (10.0)
+     - 864.8 (135.2)
+     - 801.9 (198.1)
    * - Least rise over a 10 mV control step (MHz)
      - at least 0
      - schematic
-     - 8.16 (8.16)
-     - 3.37 (3.37)
-     - 8.06 (8.06)
+     - 8.38 (8.38)
+     - 3.45 (3.45)
+     - 8.34 (8.34)
      - 7.45 (7.45)
    * - Control-pin current at 0.90 V, 100 C and 1.32 V (pA)
      - at most 100
      - schematic
-     - 8.9e-6 (100)
-     - 8.8e-6 (100)
-     - 8.8e-6 (100)
-     - 8.9e-6 (100)
+     - 8.90e-6 (100)
+     - 8.85e-6 (100)
+     - 8.85e-6 (100)
+     - 8.90e-6 (100)
    * - Supply pushing, code 32, 1.08 to 1.32 V (%)
      - at most 25
      - extracted
-     - 10.4 (14.6)
-     - 18.0 (7.0)
-     - 18.0 (7.0)
-     - 18.5 (6.5)
+     - 10.6 (14.4)
+     - 18.1 (6.9)
+     - 18.1 (6.9)
+     - 18.3 (6.7)
+   * - Counter against the transistors in one window, code 32 (counts)
+     - at most 1
+     - extracted
+     - 0.22 (0.78)
+     - 0.43 (0.57)
+     - 0.21 (0.79)
+     - 0.67 (0.33)
    * - Power at the picked code (uW)
      - at most 180
      - extracted
-     - 154.3 (25.7)
+     - 154.1 (25.9)
      -
      -
      -
    * - Power at the picked code, stretch (uW)
      - at most 120
      - extracted
-     - 154.3 (-34.3), not met
+     - 154.1 (-34.1), not met
+     -
+     -
+     -
+   * - Phase noise at 1 MHz, estimate, stretch (dBc/Hz)
+     - -110 to -85
+     - model
+     - -77.9 (-7.1), not met
      -
      -
      -
    * - Frequency sigma over mean from mismatch, code 32, 30 seeds (%)
      - at most 3
      - schematic
-     - 2.55 (0.45)
+     - 2.66 (0.34)
      -
      -
      -
    * - Least step across the carries, 30 seeds (MHz)
      - at least 0
      - extracted
-     - 2.15 (2.15)
+     - 2.49 (2.49)
      -
      -
      -
    * - Largest step across the carries, 30 seeds (MHz)
      - at most 8
      - extracted
-     - 5.87 (2.13)
+     - 6.12 (1.88)
      -
      -
      -
+   * - Drift of the trimmed part from 0 to 100 C (MHz/K)
+     - 
+     - extracted
+     - -0.598
+     - 0.016
+     - -0.295
+     - -0.807
 
-The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic. The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The margins are smallest at code 0 at tt_1p20V_27C, code 63 and the upper-half gain at ss_1p08V_0C, and the largest step at ff_1p08V_100C.
+The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic, where it is over 3 % (see the README). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The margins are smallest at code 0 at tt_1p20V_27C, code 63 at ss_1p08V_0C, the largest step at ff_1p08V_100C and the lower-half gain at tt_1p20V_27C. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it.
 
-These rows of the specification are not yet measured in that run:
-
-- model frequency at the picked code off 400 MHz (model), and the model against the transistors at the picked code (extracted)
-- counter reading against the transistors' frequency in one window (extracted)
-- the self-checking bench of the divider and counter, and unknown outputs after reset
-- the logic flow rows: the clock periods of 1 and 2 ns, the 5 % derate, setup and hold slack at the slow and fast corners, and routing violations
-- estimated phase noise at 1 MHz offset, stretch (model)
+The counter logic passed its self-checking testbench and its reset test in Icarus, with no failure and no unknown output. The stock OpenROAD flow routed it with no violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate. Setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and hold slack 0.275 and 0.116 ns.
 
 Plots
 -----
 
 .. figure:: frequency_vs_control.png
 
-   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, CI run of commit 4562718.
+   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, CI run of commit 4ba25a5.
 
 .. figure:: frequency_vs_code.png
 
-   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. Extracted core, CI run of commit 4562718.
+   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. Extracted core, CI run of commit 4ba25a5.
 
 You can draw both plots from any sign-off run folder with ``python3 doc/plots.py build/signoff/talrin``, which needs matplotlib. The script stops with an error on a missing corner or record rather than drawing part of a curve.
 
 Drift of a trimmed part over temperature
 ----------------------------------------
 
-The frequency of a part trimmed at one temperature and then run over 0 to 100 C at a fixed code is not yet measured.
+The trim holds only at the temperature where it was made. The trim bench runs the picked code at 0 and 100 C at each corner's process and supply (CI run of commit 4ba25a5, extracted). A part trimmed at tt_1p20V_27C runs at 410.9 MHz at 0 C and 351.1 MHz at 100 C, -0.60 MHz/K on average and steeper above 27 C. At ff and 1.08 V the code picked at 100 C runs at 478.4 MHz at 0 C (-0.81 MHz/K), at ss and 1.32 V the code picked at 0 C runs at 369.3 MHz at 100 C (-0.29 MHz/K), and at ss and 1.08 V the drift is 0.016 MHz/K. The difference between the corners was not traced to its devices. At the typical corner's gain of about 930 MHz/V, 60 MHz is about 65 mV of control voltage, more than half the 0.80 to 0.90 V window. You must therefore trim at the temperature of use, or leave the loop room to move the control voltage by that much over the temperature range.

@@ -41,11 +41,17 @@ def collect(spec_folder):
 
     table = defaultdict(lambda: [0.0, 0])
     missing = []
+    without = []
     longest = (0.0, "")
     for folder in runs:
         bench = folder.parent.name
         sample = SAMPLE.match(folder.name)
         corner = f"{sample['corner']} (samples)" if sample else folder.name
+
+        # the logic and flow commands write no ngspice deck at all
+        if not any(folder.glob("*.sp")):
+            without.append(f"{bench} {folder.name}")
+            continue
         try:
             seconds = log_seconds(folder)
         except RunTimeMissing as error:
@@ -58,7 +64,7 @@ def collect(spec_folder):
         log, value = max(seconds.items(), key=lambda item: item[1])
         if value > longest[0]:
             longest = (value, f"{bench} {folder.name} {log}")
-    return dict(table), missing, longest
+    return dict(table), missing, longest, without
 
 
 def main(argv=None):
@@ -67,7 +73,7 @@ def main(argv=None):
         print("usage: python3 -m talrin.runtime SIGNOFF_OUT_FOLDER", file=sys.stderr)
         return 2
     try:
-        table, missing, longest = collect(argv[0])
+        table, missing, longest, without = collect(argv[0])
     except RunTimeMissing as error:
         print(f"runtime: {error}", file=sys.stderr)
         return 1
@@ -81,6 +87,8 @@ def main(argv=None):
     seconds, label = longest
     print(f"total ngspice seconds: {total:.0f}")
     print(f"longest single ngspice run: {seconds:.0f} s ({label})")
+    if without:
+        print(f"runs with no ngspice deck: {', '.join(without)}")
     for line in missing:
         print(f"runtime: not recorded: {line}")
     return 1 if missing else 0
