@@ -67,7 +67,7 @@ Every figure in this section is from one CI run: `.ci/run` in a fresh clone of c
 
 The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset (logic_bench and logic_reset, 0 against at most 0). The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. Its setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and its hold slack 0.275 and 0.116 ns. The three planted faults were caught in the same run. The thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed model_agree.
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The margins are small at four binding ends: code 0 at tt_1p20V_27C (3.2 MHz), code 63 at ss_1p08V_0C (1.7 MHz), the step at ff_1p08V_100C (0.14 MHz) and the lower-half gain at tt_1p20V_27C (9.5 MHz/V). The step at ff_1p08V_100C also moves by about 1 MHz with the length of the code window, because the lowest codes there are still settling at its end (design notes, design failures). The specification states the mismatch spread on the schematic, and there it was 3.21 % before the input stage's gain was lifted (mismatch table below), over its 3 %; that figure stands in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it. The trim bench also prints the drift of the trimmed part from 0 to 100 C at each corner's process and supply: -0.598 MHz/K at tt_1p20V_27C (410.9 to 351.1 MHz at code 8), 0.016 MHz/K at ss_1p08V_0C, -0.295 MHz/K at ss_1p32V_0C and -0.807 MHz/K at ff_1p08V_100C. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The margins are small at four binding ends: code 0 at tt_1p20V_27C (3.2 MHz), code 63 at ss_1p08V_0C (1.7 MHz), the step at ff_1p08V_100C (0.14 MHz) and the lower-half gain at tt_1p20V_27C (9.5 MHz/V). The step at ff_1p08V_100C also moves by about 1 MHz with the length of the code window, because the lowest codes there are still settling at its end (design notes, design failures). The specification states the mismatch spread on the schematic, and there 30 fixed seeds read 2.89 to 2.91 %, under its 3 %, with a margin inside the estimate's own spread (mismatch table below); the row stays open in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it. The trim bench also prints the drift of the trimmed part from 0 to 100 C at each corner's process and supply: -0.598 MHz/K at tt_1p20V_27C (410.9 to 351.1 MHz at code 8), 0.016 MHz/K at ss_1p08V_0C, -0.295 MHz/K at ss_1p32V_0C and -0.807 MHz/K at ff_1p08V_100C. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
 The `osc` bench starts from the DC operating point with one ring node kicked; its frequency settles to within 0.2 % in about 16 to 22 ns. The start-up from a supply ramp is the `core` deck's (below).
 
@@ -83,21 +83,20 @@ The `osc` bench starts from the DC operating point with one ring node kicked; it
 
 ### Mismatch by device group
 
-`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the committed schematics at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-25 (4 threads, 739 s of wall time, beside other runs). Budget is the design's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.33 /V.
+`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the schematics of the cells as committed in 6a7c14a at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-26 (4 threads, 827 s of wall time, beside other runs). Budget is the design's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.35 /V.
 
 | Group | Devices | Samples | Mean (MHz) | sigma/mean (%) | 90 % interval (%) | Share of variance (%) | Budget (%) | Estimate (%) |
-|---|---|---|---|---|---|---|---|---|
-| dac | reference diode, DAC units and switches | 30 | 500.21 | 0.26 | 0.22 to 0.34 | 0.7 | 0.8 |  |
-| input | HV input, rsil, triode NMOS, PMOS mirror | 30 | 500.07 | 0.71 | 0.59 to 0.91 | 5.1 | 0.8 |  |
-| nmos | NMOS master against starving NMOS | 30 | 501.30 | 2.55 | 2.11 to 3.27 | 65.6 | 1.5 | 2.26 |
-| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 500.12 | 0.54 | 0.45 to 0.69 | 2.9 | 1.0 | 0.48 |
-| ring | ring switching pairs and buffer | 30 | 499.97 | 0.55 | 0.45 to 0.70 | 3.0 | 0.8 |  |
-| track | tracking sink | 30 | 499.50 | 1.50 | 1.24 to 1.92 | 22.7 |  |  |
-| flop | divide-by-two flop | 30 | 500.17 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
-| all | every device | 30 | 498.34 | 3.21 | 2.65 to 4.11 |  | 2.2 |  |
-| root sum of squares | groups above | | | 3.15 | | | | |
+| dac | reference diode, DAC units and switches | 30 | 498.81 | 0.26 | 0.22 to 0.34 | 0.7 | 0.8 |  |
+| input | HV input, rsil, triode NMOS, PMOS mirror | 30 | 498.69 | 0.73 | 0.60 to 0.93 | 5.3 | 0.8 |  |
+| nmos | NMOS master against starving NMOS | 30 | 499.91 | 2.56 | 2.11 to 3.28 | 65.4 | 1.5 | 2.27 |
+| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 498.74 | 0.54 | 0.45 to 0.70 | 2.9 | 1.0 | 0.49 |
+| ring | ring switching pairs and buffer | 30 | 498.59 | 0.55 | 0.45 to 0.70 | 3.0 | 0.8 |  |
+| track | tracking sink | 30 | 498.12 | 1.51 | 1.25 to 1.93 | 22.8 |  |  |
+| flop | divide-by-two flop | 30 | 498.80 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
+| all | every device | 30 | 496.35 | 2.89 | 2.39 to 3.70 |  | 2.2 |  |
+| root sum of squares | groups above | | | 3.17 | | | | |
 
-With every device's mismatch on, the schematics spread 3.21 %, over the specification's 3 % for the schematic, and the extracted core 2.55 % (`sigma` row above), against the design's budget of 2.2 %. The NMOS master carries two thirds of the variance and the headroom sink a fifth (design notes, mismatch).
+With every device's mismatch on, the schematics spread 2.89 %, under the specification's 3 % for the schematic, and the `osc` bench itself, run on the schematic with the same 30 seeds (`signoff sim ... osc --schematic --samples 30` on a scratch copy whose deck names the schematic's ring node and caps the step at 10 ps), read 2.905 %. The extracted core reads 2.66 % (`sigma` row above). The margin is small against the estimate's own spread: the groups' root sum of squares is 3.17 %, the 90 % interval of the all-device run is 2.39 to 3.70 %, and the previous cells read 3.21 % with the same seed numbers. Removing two base units shifted every later device's draw, so the two figures are two draws of one estimate. The NMOS master carries two thirds of the variance and the headroom sink a fifth (design notes, mismatch), and the row stays open in `signoff/pending`.
 
 ### Crossings
 
