@@ -100,7 +100,7 @@ With every device's mismatch on, the schematics spread 2.89 %, under the specifi
 
 ### Crossings
 
-`make crossings` ran the `dc`, `mirror`, `ceiling` and `tune` benches at ff, 1.32 V (0 and 100 C), at ss, 1.08 V and 100 C, and at the resistor and capacitor corners crossed with the transistor corners, on 2026-12-25 on the committed cells. Its table is in the design notes. At ss, 1.08 V and 100 C the extracted ring's ceiling is 699.6 MHz, under 700, and the input stage's gain falls to 23 uA/V. At ff and 1.32 V code 32 runs at 587.6 MHz (0 C) and 431.8 MHz (100 C) with over 1000 MHz/V of gain there. Both stand in `signoff/pending`.
+`make crossings` ran the `dc`, `mirror`, `ceiling` and `tune` benches at ff, 1.32 V (0 and 100 C), at ss, 1.08 V and 100 C, and at the resistor and capacitor corners crossed with the transistor corners, on 2026-12-25 on the committed cells. Its table is in the design notes. At ss, 1.08 V and 100 C the extracted ring's ceiling is 699.6 MHz, under 700, and the input stage's gain falls to 23.8 uA/V. At ff and 1.32 V code 32 runs at 589.7 MHz (0 C) and 430.0 MHz (100 C) with over 1000 MHz/V of gain there (rerun of 2026-12-26 on the present cells). Both stand in `signoff/pending`.
 
 ## Using it
 
