@@ -36,7 +36,7 @@ Beside the macro you get its production trim procedure and the logic that it rea
 
 ## Results
 
-Every figure in this section is from one CI run: `.ci/run` in a fresh clone of commit 4ba25a5 with an empty HOME, on 2026-12-25 and 26 (54.1 minutes). That run stopped at its last step, the run table, which did not yet know the logic and flow benches that run no ngspice. Both `signoff run` verdicts came before it (talrin `SIGNOFF OPEN` with only the mirror row failing, talrin_core `SIGNOFF PASS`). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim` bench also ran the schematics of the input stage, DAC, sink and bias at DC for the model, and the `mirror` bench runs the bias and stage schematics. `spec/values.csv` of that run labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). A missed row stands in `signoff/pending`.
+Every figure in this section is from one CI run: `.ci/run` in a fresh clone of commit 4ba25a5 with an empty HOME, on 2026-12-25 and 26 (54.1 minutes). That run stopped at its last step, the run table, which did not yet know the logic and flow benches that run no ngspice. Both `signoff run` verdicts came before it (talrin `SIGNOFF OPEN` with only the mirror row failing, talrin_core `SIGNOFF PASS`). A second `.ci/run`, in a fresh clone of commit c1d811d with an empty HOME, ran to the end with exit 0 in 54.3 minutes, with the same two verdicts and a `spec/values.csv` identical to the first run's (17,695 ngspice seconds, the longest process 618 s). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim` bench also ran the schematics of the input stage, DAC, sink and bias at DC for the model, and the `mirror` bench runs the bias and stage schematics. `spec/values.csv` of that run labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). A missed row stands in `signoff/pending`.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_0C | ss_1p32V_0C | ff_1p08V_100C |
 |---|---|---|---|---|---|
