@@ -31,10 +31,7 @@ def body(first, last, text=None):
     text = DECK.read_text() if text is None else text
     if len(RANGE_LINE.findall(text)) != 1:
         raise spice.SimulationError(f"{DECK.name}: needs one '.param first_code=N last_code=M' line")
-    text = RANGE_LINE.sub(f".param first_code={first} last_code={last}", text)
-    lines = text.splitlines()[1:]
-    lines = [line for line in lines if not spice.INCLUDE.match(line) and line.strip().lower() != ".end"]
-    return "\n".join(lines) + "\n"
+    return spice.deck_body(RANGE_LINE.sub(f".param first_code={first} last_code={last}", text))
 
 
 def main():

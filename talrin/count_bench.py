@@ -22,9 +22,7 @@ def progress(text):
 
 def body(text=None):
     """The deck's body: no title, no fixture include, no .end."""
-    text = DECK.read_text() if text is None else text
-    lines = text.splitlines()[1:]
-    return "\n".join(line for line in lines if not spice.INCLUDE.match(line) and line.strip().lower() != ".end") + "\n"
+    return spice.deck_body(DECK.read_text() if text is None else text)
 
 
 def compile_counter(folder):

@@ -54,6 +54,12 @@ def flatten(path, skip_cells, seen=None):
     return "\n".join(lines) + "\n"
 
 
+def deck_body(text):
+    """A deck's body: the deck without its title line, fixture include or .end."""
+    lines = text.splitlines()[1:]
+    return "\n".join(line for line in lines if not INCLUDE.match(line) and line.strip().lower() != ".end") + "\n"
+
+
 def deck(body, header, netlist):
     """A whole deck: sign-off header and cells, the macro's upper levels, then the body."""
     cells = Path(netlist).read_text()
