@@ -5,9 +5,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
-CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p32V_0C ff_1p08V_100C
+CORNERS := tt_1p20V_27C ss_1p08V_0C ss_1p08V_100C ff_1p08V_100C ff_1p32V_0C
 
-.PHONY: all requirements sim characterise crossings layout rules logic flow plots test pytest signoff runtime pending dac clean
+.PHONY: all requirements sim characterise budget crossings layout rules logic flow plots test pytest signoff runtime pending dac clean
 
 all: test
 
@@ -26,6 +26,10 @@ characterise: requirements layout
 		$(SIGNOFF) sim signoff/talrin.toml dc mirror ceiling ring spread --corner $$corner --out build/characterise/$$corner || { echo "signoff sim failed or missed a row at $$corner"; status=1; }; \
 		$(PYTHON) -m talrin.runtime build/characterise/$$corner || status=1; \
 	done; exit $$status
+
+# gain at 400 MHz and drift after trim from DC runs and the ring alone, at every corner and at 0, 27 and 100 C
+budget: requirements
+	$(PYTHON) -m talrin.budget build/budget
 
 # shortest bench of each block at the crossings that the corners leave out
 crossings: requirements layout

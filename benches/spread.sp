@@ -1,17 +1,16 @@
-* Talrin summed current for 400 MHz, ring with its bias and tracking sink
+* Talrin ring alone at the summed current for 400 MHz
 
 .csparam supply={vdd}
 .include $ROOT/cells/talrin_bias.spice
-.include $ROOT/cells/talrin_track.spice
 .include $ROOT/cells/talrin_ring.spice
 .include $ROOT/cells/talrin_stage.spice
 .include $ROOT/cells/talrin_buffer.spice
 
-* summed current from an ideal bench source, the buffer and flop as load
+* summed current from an ideal bench source straight into the bias, with no tracking sink;
+* the buffer and flop as load
 VDD vdd 0 {vdd}
 ISUM vdd isum 10u
 XBIAS vdd 0 isum vbn vbp talrin_bias
-XTRACK vdd 0 isum talrin_track
 XRING vdd 0 vbn vbp ring_out talrin_ring
 XBUF vdd 0 ring_out clk talrin_buffer
 VFLOP vdd_flop 0 {vdd}
@@ -31,10 +30,12 @@ let slope_mhz_per_ua = 0
 let above_ua = 0
 let above_mhz = 0
 let found = 0
+let f_1p08_mhz = 0
+let f_1p20_mhz = 0
+let f_1p32_mhz = 0
 
-* step the summed current down from 40 uA until the ring falls below 400 MHz;
-* stepping down keeps every run well above the current where the ring stops
-let current = 40
+* step the summed current down from 30 uA until the ring falls below 400 MHz
+let current = 30
 while found = 0
   alter isum dc = $&current*1e-6
   tran 20p 40n 0 10p
@@ -49,12 +50,42 @@ while found = 0
   end
   let above_ua = current
   let above_mhz = frequency
-  let current = current - 2
+  let current = current - 1
 end
+
+* elasticity: local slope over the average frequency per microamp
 let mhz_per_ua = 400/i400_ua
+let elasticity = slope_mhz_per_ua/mhz_per_ua
 echo i400_ua = $&i400_ua
 echo mhz_per_ua = $&mhz_per_ua
 echo slope_mhz_per_ua = $&slope_mhz_per_ua
+echo elasticity = $&elasticity
+
+* step the supply at that current; a positive pushing means the ring speeds up with supply
+alter isum dc = $&i400_ua*1e-6
+alter vdd dc = 1.08
+alter vflop dc = 1.08
+tran 20p 40n 0 10p
+meas tran first when v(clk)=0.54 rise=4
+meas tran last when v(clk)=0.54 rise=12
+let f_1p08_mhz = 8/(last-first)/1e6
+alter vdd dc = 1.20
+alter vflop dc = 1.20
+tran 20p 40n 0 10p
+meas tran first when v(clk)=0.60 rise=4
+meas tran last when v(clk)=0.60 rise=12
+let f_1p20_mhz = 8/(last-first)/1e6
+alter vdd dc = 1.32
+alter vflop dc = 1.32
+tran 20p 40n 0 10p
+meas tran first when v(clk)=0.66 rise=4
+meas tran last when v(clk)=0.66 rise=12
+let f_1p32_mhz = 8/(last-first)/1e6
+let pushing_fixed_pct = 100*(f_1p32_mhz - f_1p08_mhz)/f_1p20_mhz
+echo f_1p08_fixed_mhz = $&f_1p08_mhz
+echo f_1p20_fixed_mhz = $&f_1p20_mhz
+echo f_1p32_fixed_mhz = $&f_1p32_mhz
+echo pushing_fixed_pct = $&pushing_fixed_pct
 rusage time
 .endc
 .end

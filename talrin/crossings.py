@@ -12,13 +12,14 @@ BENCHES = ("dc", "mirror", "ceiling", "tune")
 
 # name, configuration, corner, supply and temperature overrides
 CROSSINGS = (
-    ("ff_1p32V_0C", MAIN, "ff_1p08V_100C", ("vdd=1.32", "temp=0")),
     ("ff_1p32V_100C", MAIN, "ff_1p08V_100C", ("vdd=1.32",)),
-    ("ss_1p08V_100C", MAIN, "ss_1p08V_0C", ("temp=100",)),
+    ("ss_1p32V_0C", MAIN, "ss_1p08V_0C", ("vdd=1.32",)),
     ("tt_1p20V_27C_rc_wcs", PASSIVES, "tt_1p20V_27C_rc_wcs", ()),
     ("tt_1p20V_27C_rc_bcs", PASSIVES, "tt_1p20V_27C_rc_bcs", ()),
     ("ss_1p08V_0C_rc_bcs", PASSIVES, "ss_1p08V_0C_rc_bcs", ()),
+    ("ss_1p08V_100C_rc_bcs", PASSIVES, "ss_1p08V_100C_rc_bcs", ()),
     ("ff_1p08V_100C_rc_wcs", PASSIVES, "ff_1p08V_100C_rc_wcs", ()),
+    ("ff_1p32V_0C_rc_wcs", PASSIVES, "ff_1p32V_0C_rc_wcs", ()),
 )
 
 FIGURES = re.compile(r"^(\w+) [^:]+: (.*)$")

@@ -190,7 +190,8 @@ def test_collect_missing_corner(tmp_path):
 
 def test_read_limits():
     limits = plots.read_limits()
-    assert limits.corners == {"tt_1p20V_27C": 1.20, "ss_1p08V_0C": 1.08, "ss_1p32V_0C": 1.32, "ff_1p08V_100C": 1.08}
+    assert limits.corners == {"tt_1p20V_27C": 1.20, "ss_1p08V_0C": 1.08, "ss_1p08V_100C": 1.08, "ff_1p08V_100C": 1.08,
+                              "ff_1p32V_0C": 1.32}
     assert (limits.code0_max, limits.code63_min, limits.trim_pct, limits.target) == (360, 440, 4, 400)
 
 
