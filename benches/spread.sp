@@ -30,19 +30,35 @@ let slope_mhz_per_ua = 0
 let above_ua = 0
 let above_mhz = 0
 let found = 0
+let broken = 0
+let level = 1.08
+let middle = 0.54
 let f_1p08_mhz = 0
 let f_1p20_mhz = 0
 let f_1p32_mhz = 0
 
 * step the summed current down from 30 uA until the ring falls below 400 MHz
 let current = 30
+* a failed meas leaves a vector as it was, so each starts from a value that marks the failure
 while found = 0
   alter isum dc = $&current*1e-6
   tran 20p 40n 0 10p
+  let first = -1
+  let last = -1
   meas tran first when v(clk)=half rise=4
   meas tran last when v(clk)=half rise=12
+  if last <= first
+    echo spread: under 12 rising edges at $&current uA
+    let broken = 1
+    break
+  end
   let frequency = 8/(last-first)/1e6
   echo spread at $&current uA: $&frequency MHz
+  if current <= 1
+    echo spread: still above 400 MHz at 1 uA
+    let broken = 1
+    break
+  end
   if frequency < 400
     let slope_mhz_per_ua = (above_mhz - frequency)/(above_ua - current)
     let i400_ua = current + (400 - frequency)/slope_mhz_per_ua
@@ -53,39 +69,43 @@ while found = 0
   let current = current - 1
 end
 
-* elasticity: local slope over the average frequency per microamp
-let mhz_per_ua = 400/i400_ua
-let elasticity = slope_mhz_per_ua/mhz_per_ua
-echo i400_ua = $&i400_ua
-echo mhz_per_ua = $&mhz_per_ua
-echo slope_mhz_per_ua = $&slope_mhz_per_ua
-echo elasticity = $&elasticity
+* figures only from whole windows
+if broken = 0
+  * elasticity: local slope over the average frequency per microamp
+  let mhz_per_ua = 400/i400_ua
+  let elasticity = slope_mhz_per_ua/mhz_per_ua
+  echo i400_ua = $&i400_ua
+  echo mhz_per_ua = $&mhz_per_ua
+  echo slope_mhz_per_ua = $&slope_mhz_per_ua
+  echo elasticity = $&elasticity
 
-* step the supply at that current; a positive pushing means the ring speeds up with supply
-alter isum dc = $&i400_ua*1e-6
-alter vdd dc = 1.08
-alter vflop dc = 1.08
-tran 20p 40n 0 10p
-meas tran first when v(clk)=0.54 rise=4
-meas tran last when v(clk)=0.54 rise=12
-let f_1p08_mhz = 8/(last-first)/1e6
-alter vdd dc = 1.20
-alter vflop dc = 1.20
-tran 20p 40n 0 10p
-meas tran first when v(clk)=0.60 rise=4
-meas tran last when v(clk)=0.60 rise=12
-let f_1p20_mhz = 8/(last-first)/1e6
-alter vdd dc = 1.32
-alter vflop dc = 1.32
-tran 20p 40n 0 10p
-meas tran first when v(clk)=0.66 rise=4
-meas tran last when v(clk)=0.66 rise=12
-let f_1p32_mhz = 8/(last-first)/1e6
-let pushing_fixed_pct = 100*(f_1p32_mhz - f_1p08_mhz)/f_1p20_mhz
-echo f_1p08_fixed_mhz = $&f_1p08_mhz
-echo f_1p20_fixed_mhz = $&f_1p20_mhz
-echo f_1p32_fixed_mhz = $&f_1p32_mhz
-echo pushing_fixed_pct = $&pushing_fixed_pct
+  * step the supply at that current; a positive pushing means the ring speeds up with supply
+  alter isum dc = $&i400_ua*1e-6
+  foreach name 1p08 1p20 1p32
+    alter vdd dc = $&level
+    alter vflop dc = $&level
+    tran 20p 40n 0 10p
+    let middle = level/2
+    let first = -1
+    let last = -1
+    meas tran first when v(clk)=middle rise=4
+    meas tran last when v(clk)=middle rise=12
+    if last <= first
+      echo spread: under 12 rising edges at $&level V
+      let broken = 1
+    else
+      let f_{$name}_mhz = 8/(last-first)/1e6
+    end
+    let level = level + 0.12
+  end
+  if broken = 0
+    let pushing_fixed_pct = 100*(f_1p32_mhz - f_1p08_mhz)/f_1p20_mhz
+    echo f_1p08_fixed_mhz = $&f_1p08_mhz
+    echo f_1p20_fixed_mhz = $&f_1p20_mhz
+    echo f_1p32_fixed_mhz = $&f_1p32_mhz
+    echo pushing_fixed_pct = $&pushing_fixed_pct
+  end
+end
 rusage time
 .endc
 .end

@@ -87,7 +87,7 @@ The testbenches drive ``vctrl`` through 10 kOhm, the trim pins through 1 kOhm ea
 Trim procedure
 --------------
 
-The procedure is ``talrin.trim.trim`` in the ``talrin`` Python package. It reads the part through an object that you write for your tester, and returns the picked code, its count and every reading. The target count is 128, which is 400 MHz (one count is 3.125 MHz).
+Trim each part once, with ``vctrl`` held at 0.85 V by the tester, at the supply and temperature at which the part will run. The procedure is ``talrin.trim.trim`` in the ``talrin`` Python package. It reads the part through an object that you write for your tester, and returns the picked code, its count and every reading. The target count is 128, which is 400 MHz (one count is 3.125 MHz).
 
 #. Wait 2 us. Call the procedure once the supply, the reference current and ``ref_clk`` are applied.
 #. Read codes 0 and 63. Each reading sets the code, waits 2 us for the ring to settle, starts a count, waits for ``done`` to fall and then for it to rise, polling once every reference period.

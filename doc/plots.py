@@ -22,8 +22,8 @@ CONTROL_PNG = "frequency_vs_control.png"
 CODE_PNG = "frequency_vs_code.png"
 PICKED_LINE = re.compile(r"code = (\d+)")
 
-# periods per code, as the codes post-processor measures them
-CODE_PERIODS = 8
+# the codes bench's record of every code
+RECORD = "codes_record.txt"
 
 # small figures for the repository
 FIGURE_SIZE = (6.4, 4.2)
@@ -40,6 +40,11 @@ class Limits(NamedTuple):
     code63_min: float
     trim_pct: float
     target: float
+
+
+class CodeRecord(NamedTuple):
+    model: np.ndarray
+    transistors: dict[int, float]
 
 
 class Sweep(NamedTuple):
@@ -86,26 +91,33 @@ def read_limits(path=LIMITS):
 
 # Code sweep
 
-def code_frequencies(folder, vdd):
-    """Frequency in MHz of every code at the centre control, from one corner's codes records."""
+def code_frequencies(folder):
+    """Model frequency in MHz of every code at the centre control, and the transistor codes, from one
+    corner's code record."""
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"{folder}: no codes records for this corner")
-    names = [f"code_{code:02d}.txt" for code in range(post.CODE_COUNT)]
-    post.require(folder, ["codes.params", *names])
+    path = folder / RECORD
+    post.require(folder, [RECORD])
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["code", "current_ua", "model_mhz", "transistors_mhz"]:
+        raise PlotError(f"{path}: no column line 'code current_ua model_mhz transistors_mhz'")
 
-    # check that the records belong to this corner's supply
-    params = post.read_params(folder / "codes.params", ("vdd", "skip"))
-    if not np.isclose(params["vdd"], vdd, rtol=0, atol=1e-6):
-        raise PlotError(f"{folder / 'codes.params'}: vdd {params['vdd']:g} V, the corner's is {vdd:g} V")
-
-    frequencies = []
-    for name in names:
-        wave = measure.read_wave(folder / name)
-        if "v(clk)" not in wave:
-            raise PlotError(f"{folder / name}: no v(clk) column")
-        frequencies.append(post.clock_frequency(wave, vdd / 2, params["skip"], CODE_PERIODS) / 1e6)
-    return np.array(frequencies)
+    model, transistors = [], {}
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            code, frequency = int(fields[0]), float(fields[2])
+            measured = None if fields[3] == "-" else float(fields[3])
+        except (IndexError, ValueError):
+            raise PlotError(f"{path}: line {number} cannot be read") from None
+        if code != len(model):
+            raise PlotError(f"{path}: line {number} holds code {code}, code {len(model)} was expected")
+        model.append(frequency)
+        if measured is not None:
+            transistors[code] = measured
+    if len(model) != post.CODE_COUNT:
+        raise PlotError(f"{path}: {len(model)} codes, {post.CODE_COUNT} are needed")
+    return CodeRecord(np.array(model), transistors)
 
 
 # Control sweep at the picked code
@@ -130,10 +142,16 @@ def picked_code(log):
 def point_frequency(path, vdd):
     """Frequency in MHz of one trim bench record, measured as the bench measures it."""
     wave = measure.read_wave(path)
-    if "v(clk)" not in wave:
-        raise PlotError(f"{path}: no v(clk) column")
-    keep = wave["time"] >= trim_bench.SKIP
-    return measure.frequency(wave["time"][keep], wave["v(clk)"][keep], vdd / 2, trim_bench.PERIODS) / 1e6
+    for column in ("v(clk)", "i(vdd)"):
+        if column not in wave:
+            raise PlotError(f"{path}: no {column} column")
+    return trim_bench.settled_point(wave["time"], wave["v(clk)"], wave["i(vdd)"], vdd)[0]
+
+
+def point_record(folder, base):
+    """The record that the bench kept for one point: its longest rerun, or its first run."""
+    reruns = sorted(Path(folder).glob(f"{base}_*ns.txt"), key=lambda path: int(path.stem.rsplit("_", 1)[1][:-2]))
+    return reruns[-1] if reruns else Path(folder) / f"{base}.txt"
 
 
 def control_frequencies(folder, vdd):
@@ -143,9 +161,9 @@ def control_frequencies(folder, vdd):
         raise PlotError(f"{folder}: no trim records for this corner")
     code = picked_code(folder / "command.log")
     controls = np.array(trim_bench.SWEEP)
-    names = [f"code{code:02d}_{round(control * 1000)}mv.txt" for control in controls]
-    post.require(folder, names)
-    frequencies = np.array([point_frequency(folder / name, vdd) for name in names])
+    records = [point_record(folder, f"code{code:02d}_{round(control * 1000)}mv") for control in controls]
+    post.require(folder, [record.name for record in records])
+    frequencies = np.array([point_frequency(record, vdd) for record in records])
     return Sweep(code, controls, frequencies)
 
 
@@ -159,8 +177,9 @@ def collect(run, corners):
     codes, sweeps = {}, {}
     for corner, vdd in corners.items():
         progress(f"{corner}: reading {post.CODE_COUNT} codes")
-        codes[corner] = code_frequencies(run / "spec" / "codes" / corner, vdd)
-        progress(f"{corner}: code 0 {codes[corner][0]:.2f} MHz, code 63 {codes[corner][-1]:.2f} MHz")
+        codes[corner] = code_frequencies(run / "spec" / "codes" / corner)
+        progress(f"{corner}: code 0 {codes[corner].model[0]:.2f} MHz, code 63 {codes[corner].model[-1]:.2f} MHz "
+                 f"on the model, {len(codes[corner].transistors)} codes on transistors")
         sweeps[corner] = control_frequencies(run / "spec" / "trim" / corner, vdd)
         sweep = sweeps[corner]
         progress(f"{corner}: picked code {sweep.code}, {sweep.frequencies[0]:.2f} to {sweep.frequencies[-1]:.2f} MHz "
@@ -188,8 +207,10 @@ def draw_codes(codes, limits, caption, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner, frequencies in codes.items():
-        axes.plot(np.arange(frequencies.size), frequencies, marker=".", markersize=3, linewidth=1, label=corner)
+    for corner, record in codes.items():
+        line, = axes.plot(np.arange(record.model.size), record.model, linewidth=1, label=corner)
+        axes.plot(list(record.transistors), list(record.transistors.values()), linestyle="none", marker="o",
+                  markersize=3, color=line.get_color())
 
     # draw the range limits and the target
     axes.axhline(limits.code0_max, color="grey", linestyle="--", linewidth=0.8)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 MAIN = "signoff/talrin.toml"
 PASSIVES = "signoff/crossings/talrin_crossings.toml"
-BENCHES = ("dc", "mirror", "ceiling", "tune")
+BENCHES = ("dc", "mirror", "ceiling", "tune", "codes", "trim")
 
 # name, configuration, corner, supply and temperature overrides
 CROSSINGS = (
@@ -93,7 +93,9 @@ def main(argv=None):
 
 
 # function_tt holds at the typical corner alone, so tune is read for its figures only
-ROWS = {"mirror": ("mirror",), "ceiling": ("ceiling",), "tune": (), "dc": ()}
+ROWS = {"mirror": ("mirror",), "ceiling": ("ceiling",), "tune": (), "dc": (),
+        "codes": ("range_low", "range_high", "monotonic", "step"),
+        "trim": ("trim_model", "trim_freq", "model_agree", "kvco_low", "kvco_high", "kvco_monotonic", "trim_hold")}
 JUDGED = {row for rows in ROWS.values() for row in rows}
 
 if __name__ == "__main__":

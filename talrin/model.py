@@ -6,12 +6,16 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from talrin import spice
+from talrin import counter, spice, trim
 
 CODES = 64
 BITS = 6
 CONTROL_SWEEP = [round(0.75 + 0.01 * step, 2) for step in range(21)]
 CENTRE = 0.85
+FIT_CODES = (0, 21, 42, 63)
+
+# window phase of the model's counter against the VCO; the procedure's tests sweep every phase
+PHASE = 0.5
 
 # f = F(I), with I = I_dac(code) + I_vi(vctrl) - I_sink(code), the current into the NMOS master
 DC_BODY = """
@@ -167,3 +171,30 @@ class Model:
 
     def gain(self, code, low, high):
         return (self.frequency(code, high) - self.frequency(code, low)) / (high - low)
+
+    def record(self, control=CENTRE):
+        """Frequency of every code at one control voltage."""
+        return [self.frequency(code, control) for code in range(CODES)]
+
+    def residuals(self, measured, control=CENTRE):
+        """Model against measured frequencies by code, in percent of the measured."""
+        return {code: (self.frequency(code, control) - value) / value * 100 for code, value in measured.items()}
+
+
+def fit_ring(currents, measured, control=CENTRE):
+    """Ring curve through measured frequencies by code, taken in order of the blocks' current."""
+    points = sorted((currents.total(code, control), value) for code, value in measured.items())
+    return RingCurve.fit([current for current, _ in points], [value for _, value in points])
+
+
+def build(folder, header, netlist, supply, frequency, codes=FIT_CODES):
+    """Model at the run's corner: DC runs of every code, and the ring curve fitted to frequency(code),
+    the extracted core's frequency in MHz at the centre control voltage."""
+    currents = block_currents(folder, header, netlist, supply)
+    measured = {code: frequency(code) for code in codes}
+    return Model(currents, fit_ring(currents, measured)), measured
+
+
+def pick(vco, phase=PHASE):
+    """The code that the trim procedure picks through the model's counter."""
+    return trim.trim(counter.ModelCounter(lambda code: vco.frequency(code) * 1e6, phase))

@@ -6,13 +6,15 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 from talrin import measure
 from talrin.measure import MeasureError
 
 PARAMETER_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 TUNE_POINTS = ("0p80", "0p85", "0p90")
-SUPPLY_POINTS = ("1p08", "1p20", "1p32")
 NOMINAL_SUPPLY = 1.20
 CODE_COUNT = 64
 CARRIES = ((7, 8), (15, 16), (31, 32), (47, 48))
@@ -155,44 +157,132 @@ def tune(folder):
     ]
 
 
-def codes(folder):
-    names = [f"code_{code:02d}.txt" for code in range(CODE_COUNT)]
-    require(folder, ["codes.params", *names])
-    params = read_params(folder / "codes.params", ("vdd", "skip"))
-    vdd = positive(params, "vdd")
+# Settled points of the command benches
 
-    # measure each code in order
-    frequencies = []
-    for name in names:
-        wave = read_clock(folder, name)
-        frequencies.append(clock_frequency(wave, vdd / 2, params["skip"], 8) / 1e6)
-    min_step, max_step = measure.steps(frequencies)
-
-    return [
-        ("f_min_mhz", frequencies[0]),
-        ("f_max_mhz", frequencies[-1]),
-        ("min_step_mhz", min_step),
-        ("max_step_mhz", max_step),
-        ("f_code32_mhz", frequencies[32]),
-    ]
+SETTLE_PERIODS = 8
+SETTLE_TOLERANCE = 0.002
+SUPPLIES = (1.08, 1.20, 1.32)
+TRANSISTOR_CODES = (0, 1, 2, 3, 7, 8, 15, 16, 31, 32, 47, 48, 60, 61, 62, 63)
 
 
-def supply(folder):
-    names = [f"supply_{point}.txt" for point in SUPPLY_POINTS]
-    require(folder, ["supply.params", *names])
-    params = read_params(folder / "supply.params", ("skip",))
+class Settling(NamedTuple):
+    frequency: float
+    change: float
+    start: float
+    stop: float
 
-    # measure each supply at its own mid level
-    frequency = {}
-    for point, name in zip(SUPPLY_POINTS, names):
-        wave = read_clock(folder, name)
-        frequency[point] = clock_frequency(wave, volts(point) / 2, params["skip"], 10) / 1e6
-    pushing = measure.pushing_pct({volts(point): frequency[point] for point in SUPPLY_POINTS}, NOMINAL_SUPPLY)
 
-    return [
-        *((f"f_{point}_mhz", frequency[point]) for point in SUPPLY_POINTS),
-        ("pushing_pct", pushing),
-    ]
+def tail_windows(time, clock, level, periods=SETTLE_PERIODS):
+    """Frequency of the record's last window, its change from the window before, and its bounds."""
+    # Take the two windows at the end of the record, not the first agreeing pair, because an early pair
+    # can agree at a turn of the start-up while the frequency still moves after it.
+    rising = measure.crossings(time, clock, level, "rise")
+    needed = 2 * periods + 1
+    if rising.size < needed:
+        raise MeasureError(f"{rising.size} rising crossings of {level:g} V, {needed} are needed for two windows "
+                           f"of {periods} periods")
+    bounds = rising[-needed::periods]
+    earlier, last = periods / np.diff(bounds)
+    return Settling(float(last), float(abs(last - earlier) / last), float(bounds[1]), float(bounds[2]))
+
+
+def is_settled(settling, tolerance=SETTLE_TOLERANCE):
+    return settling.change <= tolerance
+
+
+# Code rows
+
+class CodeFigure(NamedTuple):
+    name: str
+    row: str
+    value: float
+    source: str
+    model: float
+    transistors: float
+    model_where: str
+    transistors_where: str
+
+
+def adjacent_steps(frequencies):
+    """Steps between adjacent codes that are both present, keyed by the upper code."""
+    return {code: frequencies[code] - frequencies[code - 1] for code in sorted(frequencies)
+            if code - 1 in frequencies}
+
+
+def _finite(values, what):
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{what} at code {key} is not finite")
+
+
+def codes(record, measured):
+    """The code rows, each the worse of the model's 64-code record and the transistors' codes."""
+    if len(record) != CODE_COUNT:
+        raise MeasureError(f"the model record holds {len(record)} codes, {CODE_COUNT} are needed")
+    model = {code: float(value) for code, value in enumerate(record)}
+    transistors = {int(code): float(value) for code, value in measured.items()}
+    _finite(model, "the model's frequency")
+    _finite(transistors, "the transistors' frequency")
+    missing = [code for code in (0, CODE_COUNT - 1) if code not in transistors]
+    if missing:
+        raise MeasureError(f"the transistors lack code {', '.join(map(str, missing))}")
+    outside = [code for code in transistors if not 0 <= code < CODE_COUNT]
+    if outside:
+        raise MeasureError(f"transistor code {outside[0]} lies outside 0 to {CODE_COUNT - 1}")
+
+    # take each figure from both records
+    model_steps = adjacent_steps(model)
+    transistor_steps = adjacent_steps(transistors)
+    if not transistor_steps:
+        raise MeasureError("the transistors hold no two adjacent codes")
+    top = CODE_COUNT - 1
+    both = {
+        "f_min_mhz": ((model[0], "code 0"), (transistors[0], "code 0")),
+        "f_max_mhz": ((model[top], f"code {top}"), (transistors[top], f"code {top}")),
+        "min_step_mhz": [(steps[code], f"codes {code - 1} to {code}") for steps in (model_steps, transistor_steps)
+                         for code in [min(steps, key=steps.get)]],
+        "max_step_mhz": [(steps[code], f"codes {code - 1} to {code}") for steps in (model_steps, transistor_steps)
+                         for code in [max(steps, key=steps.get)]],
+    }
+
+    # keep the worse against the row's limit
+    rows = (("range_low", "f_min_mhz", max), ("range_high", "f_max_mhz", min),
+            ("monotonic", "min_step_mhz", min), ("step", "max_step_mhz", max))
+    figures = []
+    for row, name, worse in rows:
+        (model_value, model_where), (transistor_value, transistor_where) = both[name]
+        value = worse(model_value, transistor_value)
+        if model_value == transistor_value:
+            source = "model and transistors"
+        else:
+            source = "model" if value == model_value else "transistors"
+        figures.append(CodeFigure(name, row, value, source, model_value, transistor_value, model_where,
+                                  transistor_where))
+    return figures
+
+
+# Supply pushing
+
+def supply(frequencies, picked):
+    """Pushing at code 0, the picked code and code 63, and the worst of them."""
+    wanted = {"code0": 0, "picked": picked, "code63": CODE_COUNT - 1}
+    figures = []
+    pushing = {}
+    for label, code in wanted.items():
+        if code not in frequencies:
+            raise MeasureError(f"no frequencies at code {code}")
+        by_supply = {}
+        for level in SUPPLIES:
+            found = [value for other, value in frequencies[code].items() if math.isclose(level, other, abs_tol=1e-9)]
+            if len(found) != 1:
+                raise MeasureError(f"code {code} has {len(found)} frequencies at {level:g} V, one is needed")
+            by_supply[level] = found[0]
+        pushing[label] = measure.pushing_pct(by_supply, NOMINAL_SUPPLY)
+        figures.extend((f"f_{label}_{level:.2f}".replace(".", "p") + "_mhz", by_supply[level]) for level in SUPPLIES)
+        figures.append((f"pushing_{label}_pct", pushing[label]))
+    figures.append(("picked_code", float(picked)))
+    figures.append(("pushing_pct", max(pushing.values())))
+    return figures
 
 
 def carries(folder):
@@ -215,7 +305,7 @@ def carries(folder):
     ]
 
 
-BENCHES = {"osc": osc, "tune": tune, "codes": codes, "supply": supply, "carries": carries}
+BENCHES = {"osc": osc, "tune": tune, "carries": carries}
 
 
 # Command line

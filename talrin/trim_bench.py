@@ -1,10 +1,13 @@
-"""Trim on the model, then the transistors at the picked code."""
+"""Talrin trim bench"""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
-from talrin import counter, measure, model, phase_noise, spice, trim
+from talrin import counter, measure, model, phase_noise, post, spice, trim
 
 TARGET_MHZ = 400.0
 BITS = 6
@@ -14,8 +17,37 @@ FIT_CODES = [0, 21, 42, 63]
 PHASE = 0.5
 CENTRE = 0.85
 SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(11)]
-SKIP = 3e-9
-PERIODS = 10
+
+# settled windows: two successive windows of eight periods within 0.2 %
+WINDOW_PERIODS = 8
+TOLERANCE = 0.002
+
+# A point's first run holds its start-up and three windows at 85 % of the frequency expected
+# there. A point that has not settled is run again from the start, 1.6 times as long, up to RUNS
+# runs in all, and then fails.
+FIRST_EDGE = 2e-9
+MIN_LENGTH = 60e-9
+EXPECTED_MARGIN = 0.85
+GROWTH = 1.6
+RUNS = 3
+
+# trim at the production temperature, hold the lock point at both ends of the range
+TRIM_TEMPERATURE = 27.0
+DRIFT_ENDS = (0.0, 100.0)
+WINDOW = (0.80, 0.90)
+
+# lock-point search at one temperature
+# The search overshoots its linear step to land on the far side of the target, and places a
+# point inside a bracket a little off the chord toward the far end, because the gain falls
+# with control voltage and a point on the chord itself lands on the near side again.
+LOCK_POINTS = 5
+LOCK_BRACKET = 0.04
+LOCK_CLOSE_MHZ = 0.5
+LOCK_OVERSHOOT = 1.2
+LOCK_OFFSET = 0.003
+LOCK_STEP_LIMIT = 0.1
+LOCK_RANGE = (0.60, 1.10)
+EXTRAPOLATION_LIMIT = 0.01
 
 BODY = """
 VDD vdd 0 {{vdd}}
@@ -28,52 +60,275 @@ VRST rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vdd)
-{temperature}tran 20p 45n
+{temperature}tran 20p {stop}
 wrdata {name}.txt v(clk) i(vdd)
 rusage time
 .endc
 """
+
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+class LockError(measure.MeasureError):
+    """No lock point that measured points can place."""
+
+
+class Lock(NamedTuple):
+    control: float
+    beyond: float
+    points: list
 
 
 def progress(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
+def run_length(expected_mhz):
+    """Transient length for start-up and three windows at the expected frequency."""
+    return max(MIN_LENGTH, FIRST_EDGE + 3 * WINDOW_PERIODS / (EXPECTED_MARGIN * expected_mhz * 1e6))
+
+
+def final_step_stall(message, stop):
+    """True for a time step that collapsed within 0.1 % of the stop time."""
+    match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", message)
+    return match is not None and abs(float(match.group(1)) - stop) <= 1e-3 * stop
+
+
+def settled_point(time, clock, current, supply):
+    """Frequency in MHz, power in uW and the last window's start in ns, from the record's last two
+    windows, which must agree."""
+    settling = post.tail_windows(time, clock, supply / 2, WINDOW_PERIODS)
+    if not post.is_settled(settling, TOLERANCE):
+        raise measure.MeasureError(f"the last two windows of {WINDOW_PERIODS} periods differ by "
+                                   f"{settling.change * 100:.3f} %, {TOLERANCE * 100:g} % is allowed")
+    power = -measure.average(time, current, settling.start, settling.stop) * supply * 1e6
+    return settling.frequency / 1e6, power, settling.start * 1e9
+
+
+def window_distance_mv(control, window=WINDOW):
+    """Distance in mV from the control voltage to the nearer end of the window, negative outside."""
+    low, high = window
+    return min(control - low, high - control) * 1000
+
+
+def interpolate_lock(points, target):
+    """Control voltage for the target frequency from (control, frequency) points, and how far in
+    volts it lies beyond the measured points (zero when it lies inside a measured bracket)."""
+    ordered = sorted(points)
+    if len(ordered) < 2:
+        raise LockError(f"a lock point needs two measured points, got {len(ordered)}")
+
+    # take the narrowest bracket of neighbouring points
+    brackets = [(right[0] - left[0], left, right) for left, right in zip(ordered, ordered[1:])
+                if min(left[1], right[1]) <= target <= max(left[1], right[1]) and left[1] != right[1]]
+    if brackets:
+        _, (v1, f1), (v2, f2) = min(brackets)
+        return v1 + (target - f1) * (v2 - v1) / (f2 - f1), 0.0
+
+    # otherwise extend the line through the two points nearest the target in frequency
+    (v1, f1), (v2, f2) = sorted(sorted(ordered, key=lambda point: abs(point[1] - target))[:2])
+    if f1 == f2:
+        raise LockError(f"points at {v1:.3f} and {v2:.3f} V read the same frequency, {f1:.2f} MHz")
+    control = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    beyond = min(abs(control - voltage) for voltage, _ in ordered)
+    return control, beyond
+
+
+def next_control(points, target, gain):
+    """Next control voltage of the lock-point search, rounded to 1 mV and not yet measured."""
+    ordered = sorted(points)
+    taken = {round(voltage, 3) for voltage, _ in ordered}
+    brackets = [(left, right) for left, right in zip(ordered, ordered[1:])
+                if min(left[1], right[1]) <= target <= max(left[1], right[1]) and left[1] != right[1]]
+
+    if brackets:
+        # step off the chord toward the bracket's far end
+        (v1, f1), (v2, f2) = min(brackets, key=lambda pair: pair[1][0] - pair[0][0])
+        chord = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+        toward = v1 if chord - v1 > v2 - chord else v2
+        guess = chord + math.copysign(min(LOCK_OFFSET, abs(toward - chord) / 2), toward - chord)
+    else:
+        # overshoot the linear step from the point nearest the target
+        nearest = sorted(ordered, key=lambda point: abs(point[1] - target))
+        voltage, frequency = nearest[0]
+        if len(nearest) > 1 and nearest[1][1] != frequency:
+            slope = (frequency - nearest[1][1]) / (voltage - nearest[1][0])
+        else:
+            slope = gain
+        if slope <= 0:
+            raise LockError(f"frequency does not rise with control near {voltage:.3f} V")
+        step = LOCK_OVERSHOOT * (target - frequency) / slope
+        guess = voltage + max(-LOCK_STEP_LIMIT, min(LOCK_STEP_LIMIT, step))
+
+    # keep to the search range and to new points
+    guess = round(max(LOCK_RANGE[0], min(LOCK_RANGE[1], guess)), 3)
+    for nudge in (0, 1, -1, 2, -2):
+        candidate = round(guess + nudge * 0.001, 3)
+        if candidate not in taken and LOCK_RANGE[0] <= candidate <= LOCK_RANGE[1]:
+            return candidate
+    raise LockError(f"the lock-point search has no new point near {guess:.3f} V")
+
+
+def lock_done(points, target):
+    """True once a bracket is narrow enough or a point lies close to the target."""
+    if len(points) < 2:
+        return False
+    ordered = sorted(points)
+    for (v1, f1), (v2, f2) in zip(ordered, ordered[1:]):
+        if min(f1, f2) <= target <= max(f1, f2) and v2 - v1 <= LOCK_BRACKET:
+            return True
+    return min(abs(frequency - target) for _, frequency in ordered) <= LOCK_CLOSE_MHZ
+
+
+def find_lock(frequency_at, target, gain, start=CENTRE):
+    """Control voltage that gives the target frequency, from as few measured points as the search needs."""
+    points = [(start, frequency_at(start))]
+
+    # measure until the lock point is pinned or the points run out
+    while not lock_done(points, target) and len(points) < LOCK_POINTS:
+        control = next_control(points, target, gain)
+        points.append((control, frequency_at(control)))
+
+    # interpolate, or extend a short way only
+    control, beyond = interpolate_lock(points, target)
+    if beyond > EXTRAPOLATION_LIMIT:
+        raise LockError(
+            f"{target:g} MHz lies {beyond * 1000:.1f} mV beyond the measured points {sorted(points)}, "
+            f"more than {EXTRAPOLATION_LIMIT * 1000:g} mV")
+    return Lock(control, beyond, sorted(points))
+
+
 class Bench:
-    def __init__(self, folder, header, netlist, supply):
+    def __init__(self, folder, header, netlist, supply, temperature):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.supply = supply
+        self.temperature = temperature
         self.results = {}
+        self.needed = {}
+        self.runs = 0
+        self.analysis_seconds = 0.0
 
-    def point(self, code, control, temperature=None):
-        """Frequency in MHz and macro power in uW at one code and control voltage, at the corner's
-        temperature or at another one."""
-        key = (code, control, temperature)
+    def point(self, code, control, temperature=None, expected=None):
+        """Frequency in MHz and macro power in uW at one code and control voltage, in a settled window,
+        at the corner's temperature or at another one."""
+        temperature = self.temperature if temperature is None else float(temperature)
+        key = (code, round(control, 3), temperature)
         if key in self.results:
             return self.results[key]
 
-        # write and run the deck
         trims = "\n".join(f"VT{bit} trim{bit}_source 0 {self.supply if code >> bit & 1 else 0}" for bit in range(BITS))
-        name = f"code{code:02d}_{int(round(control * 1000))}mv" + ("" if temperature is None else f"_{temperature:g}c")
-        setting = "" if temperature is None else f"option temp={temperature:g}\n"
-        body = BODY.format(control=control, trims=trims, name=name, temperature=setting)
-        spice.run(spice.deck(body, self.header, self.netlist), self.folder, name)
+        base = f"code{code:02d}_{int(round(control * 1000))}mv"
+        other = temperature != self.temperature
+        if other:
+            base += f"_{temperature:g}c"
+        setting = f"option temp={temperature:g}\n" if other else ""
 
-        # measure the last periods after start-up
-        wave = measure.read_wave(self.folder / f"{name}.txt")
-        keep = wave["time"] >= SKIP
-        time, clock, current = wave["time"][keep], wave["v(clk)"][keep], wave["i(vdd)"][keep]
-        rises = measure.crossings(time, clock, self.supply / 2, "rise")
-        if len(rises) < PERIODS + 1:
-            raise measure.MeasureError(f"{name}: {len(rises)} rising edges, need {PERIODS + 1}")
-        frequency = measure.frequency(time, clock, self.supply / 2, PERIODS) / 1e6
-        power = -measure.average(time, current, rises[-PERIODS - 1], rises[-1]) * self.supply * 1e6
-        where = "" if temperature is None else f" at {temperature:g} C"
-        progress(f"code {code:2d}, control {control:.2f} V{where}: {frequency:.2f} MHz, {power:.1f} uW")
+        # expect the nearest point measured at this code, or the target
+        if expected is None:
+            near = sorted((abs(other[1] - control) + abs(other[2] - temperature) / 1000, value[0])
+                          for other, value in self.results.items() if other[0] == code)
+            expected = near[0][1] if near else TARGET_MHZ
+
+        # run, and run longer while the windows disagree
+        # start from the length that the last slow point at this temperature needed
+        stop = round(max(run_length(expected), self.needed.get(temperature, 0.0)), 9)
+        stalled = False
+        attempt = 0
+        while True:
+            name = base if attempt == 0 and not stalled else f"{base}_{round(stop * 1e9)}ns"
+            body = BODY.format(control=f"{control:.3f}", trims=trims, name=name, temperature=setting,
+                               stop=f"{stop * 1e9:.0f}n")
+            try:
+                log = spice.run(spice.deck(body, self.header, self.netlist), self.folder, name)
+            except spice.SimulationError as error:
+                # ngspice can stall on the last step before the stop time; such a run is discarded
+                # and run once again 1 ns longer
+                self.count_time(self.folder / f"{name}.log", required=False)
+                if stalled or not final_step_stall(str(error), stop):
+                    raise
+                progress(f"{name}: stalled on its last step, running again 1 ns longer")
+                stalled = True
+                stop = round(stop + 1e-9, 9)
+                continue
+            self.count_time(log)
+            attempt += 1
+            wave = measure.read_wave(self.folder / f"{name}.txt")
+            try:
+                frequency, power, settle = settled_point(wave["time"], wave["v(clk)"], wave["i(vdd)"], self.supply)
+                if attempt > 1:
+                    self.needed[temperature] = stop
+                break
+            except measure.MeasureError as error:
+                progress(f"{name}: no settled window in {stop * 1e9:.0f} ns ({error})")
+                if attempt == RUNS:
+                    raise measure.MeasureError(f"{base}: not settled in {RUNS} runs up to {stop * 1e9:.0f} ns") \
+                        from None
+                stop = round(stop * GROWTH, 9)
+
+        where = f" at {temperature:g} C" if other else ""
+        progress(f"code {code:2d}, control {control:.3f} V{where}: {frequency:.2f} MHz, {power:.1f} uW, "
+                 f"last window from {settle:.1f} ns")
         self.results[key] = (frequency, power)
         return self.results[key]
+
+    def count_time(self, log, required=True):
+        log = Path(log)
+        match = ANALYSIS_TIME.search(log.read_text()) if log.exists() else None
+        if match is None:
+            if required:
+                raise spice.SimulationError(f"{log}: no analysis time line")
+            return
+        self.runs += 1
+        self.analysis_seconds += float(match.group(1))
+
+    def vco(self, temperature=None):
+        """Model from the blocks' DC currents and the ring curve, both at one temperature."""
+        temperature = self.temperature if temperature is None else float(temperature)
+        where = "" if temperature == self.temperature else f" at {temperature:g} C"
+
+        # block currents on the schematics
+        progress(f"DC runs of the input stage, DAC, sink and bias{where}")
+        if temperature == self.temperature:
+            currents = model.block_currents(self.folder, self.header, self.netlist, self.supply)
+        else:
+            steps = f"option temp={temperature:g}\n" + model.dc_steps(self.supply)
+            body = model.DC_BODY.format(vdd="{vdd}", centre=CENTRE, trims=model.trim_sources(0, self.supply),
+                                        steps=steps)
+            log = spice.run(model.block_deck(body, self.header, self.netlist), self.folder,
+                            f"blocks_{temperature:g}c")
+            currents = model.read_currents(log.read_text())
+
+        # ring curve from the extracted core, fastest code first to size the slower codes' runs
+        fitted = {}
+        for code in reversed(FIT_CODES):
+            fitted[code] = self.point(code, CENTRE, temperature, fit_hint(currents, fitted, code))[0]
+        measured = [fitted[code] for code in FIT_CODES]
+        ring = model.RingCurve.fit([currents.total(code, CENTRE) for code in FIT_CODES], measured)
+        progress(f"ring curve{where}: f_max {ring.f_max:.1f} MHz, offset {ring.offset * 1e6:.3f} uA, "
+                 f"knee {ring.knee * 1e6:.3f} uA")
+        vco = model.Model(currents, ring)
+        residual = max(abs(vco.frequency(code) - value) / value * 100 for code, value in zip(FIT_CODES, measured))
+        return vco, residual
+
+
+def fit_hint(currents, fitted, code):
+    """Frequency expected at a fitting code from those already measured: on the line through the two
+    nearest in current, or in proportion to current from one."""
+    if not fitted:
+        return None
+    current = currents.total(code, CENTRE)
+    nearest = sorted(fitted, key=lambda other: abs(currents.total(other, CENTRE) - current))[:2]
+    if len(nearest) == 1:
+        return fitted[nearest[0]] * current / currents.total(nearest[0], CENTRE)
+    (i1, f1), (i2, f2) = [(currents.total(other, CENTRE), fitted[other]) for other in nearest]
+    return f1 + (current - i1) * (f2 - f1) / (i2 - i1)
+
+
+def pick(vco):
+    """Code that the procedure picks through the model's counter."""
+    return trim.trim(counter.ModelCounter(lambda code: vco.frequency(code) * 1e6, PHASE)).code
 
 
 def main():
@@ -81,35 +336,29 @@ def main():
     if environment is None:
         return 2
     folder, header, netlist, supply = environment
-    bench = Bench(*environment)
+    try:
+        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        print("trim: SIGNOFF_TEMP must be set to the corner's temperature", file=sys.stderr)
+        return 2
+    bench = Bench(folder, header, netlist, supply, corner_temperature)
 
     try:
-        # block currents and the ring curve from the extracted core
-        progress("DC runs of the input stage, DAC, sink and bias")
-        currents = model.block_currents(folder, header, netlist, supply)
-        fitted = [bench.point(code, CENTRE)[0] for code in FIT_CODES]
-        ring = model.RingCurve.fit([currents.total(code, CENTRE) for code in FIT_CODES], fitted)
-        vco = model.Model(currents, ring)
-        progress(f"ring curve: f_max {ring.f_max:.1f} MHz, offset {ring.offset * 1e6:.3f} uA, "
-                 f"knee {ring.knee * 1e6:.3f} uA")
-        residual = max(abs(vco.frequency(code) - measured) / measured * 100 for code, measured in zip(FIT_CODES, fitted))
-
-        # run the procedure on the model's counter
-        picked = trim.trim(counter.ModelCounter(lambda code: vco.frequency(code) * 1e6, PHASE))
-        code = picked.code
+        # model at the corner's temperature, and the procedure on its counter
+        vco, residual = bench.vco()
+        code = pick(vco)
         modelled = vco.frequency(code)
 
         # transistors at the picked code
-        frequency, power = bench.point(code, CENTRE)
-        sweep = [bench.point(code, control)[0] for control in SWEEP]
+        frequency, power = bench.point(code, CENTRE, expected=modelled)
+        sweep = [bench.point(code, control, expected=vco.frequency(code, control))[0] for control in SWEEP]
         low = measure.gain(0.80, sweep[0], CENTRE, sweep[5])
         high = measure.gain(CENTRE, sweep[5], 0.90, sweep[10])
         least_step = measure.steps(sweep)[0]
 
-        # drift of the trimmed part from 0 to 100 C, at the corner's process and supply
-        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
-        ends = [frequency if corner_temperature == end else bench.point(code, CENTRE, end)[0] for end in (0, 100)]
-        drift = (ends[1] - ends[0]) / 100
+        # drift of the part trimmed at the corner, at the corner's process and supply
+        ends = [bench.point(code, CENTRE, end)[0] for end in DRIFT_ENDS]
+        drift = (ends[1] - ends[0]) / (DRIFT_ENDS[1] - DRIFT_ENDS[0])
 
         # compare the model with points that its fit never used
         held_out = []
@@ -121,15 +370,54 @@ def main():
             progress(f"held out: code {code}, control {control:.2f} V: model {vco.frequency(code, control):.2f} "
                      f"MHz, transistors {measured:.2f} MHz, {error:+.2f} %")
 
+        # trim at 27 C at the corner's process and supply
+        # A part that the procedure rejects at 27 C, or whose lock point the measured points cannot
+        # place, leaves trim_hold unprinted, so its row fails while the rows judged at the corner
+        # keep their figures.
+        locks = None
+        try:
+            if corner_temperature == TRIM_TEMPERATURE:
+                code_trimmed, trimmed = code, frequency
+            else:
+                vco_trim, _ = bench.vco(TRIM_TEMPERATURE)
+                code_trimmed = pick(vco_trim)
+                trimmed = bench.point(code_trimmed, CENTRE, TRIM_TEMPERATURE, vco_trim.frequency(code_trimmed))[0]
+            progress(f"trimmed at {TRIM_TEMPERATURE:g} C: code {code_trimmed}, {trimmed:.2f} MHz at {CENTRE} V")
+        except trim.TrimError as error:
+            progress(f"trim_hold not measured: the procedure fails at {TRIM_TEMPERATURE:g} C: {error}")
+        else:
+            # control voltage for 400 MHz at both ends of the temperature range
+            # The search starts where the drift points and the corner's gain put the lock point, shifted
+            # by the model's step between the two codes; only measured points place the result.
+            locks = {}
+            gain = (low + high) / 2
+            shift = vco.frequency(code_trimmed) - vco.frequency(code)
+            for end, reached in zip(DRIFT_ENDS, ends):
+                start = round(CENTRE + (TARGET_MHZ - reached - shift) / gain, 3)
+                start = CENTRE if code_trimmed == code else min(max(start, LOCK_RANGE[0]), LOCK_RANGE[1])
+                try:
+                    lock = find_lock(lambda control: bench.point(code_trimmed, control, end)[0], TARGET_MHZ, gain,
+                                     start)
+                except LockError as error:
+                    progress(f"trim_hold not measured: no lock point at {end:g} C, code {code_trimmed}: {error}")
+                    locks = None
+                    break
+                how = "interpolated" if lock.beyond == 0 else f"extrapolated {lock.beyond * 1000:.1f} mV beyond"
+                listed = ", ".join(f"{voltage:.3f} V {value:.2f} MHz" for voltage, value in lock.points)
+                progress(f"lock at {end:g} C, code {code_trimmed}: {lock.control:.4f} V, {how} the points {listed}")
+                locks[end] = lock.control
+            if locks is not None:
+                hold = min(window_distance_mv(locks[end]) for end in DRIFT_ENDS)
+
         # phase-noise estimate from the bias chain's noise and the ring's thermal bound
         noise = phase_noise.noise_run(folder, header, netlist, supply, code)
         for line, (referred, shares) in noise.items():
             listed = ", ".join(f"{group} {share:.1f} %" for group, share in sorted(shares.items(), key=lambda item: -item[1]))
             progress(f"noise on {line}, referred to isum: {referred * 1e12:.3f} pA/rtHz; shares {listed}")
         # the ring and buffer draw what the bias blocks leave of the macro's supply current
-        ring_power = power * 1e-6 - supply * currents.supply[code]
+        ring_power = power * 1e-6 - supply * vco.currents.supply[code]
         estimate, bias_part, ring_part = phase_noise.estimate(
-            ring.slope(currents.total(code, CENTRE)) * 1e6, noise["vbn"][0], noise["vbp"][0],
+            vco.ring.slope(vco.currents.total(code, CENTRE)) * 1e6, noise["vbn"][0], noise["vbp"][0],
             frequency * 1e6, ring_power, power * 1e-6, corner_temperature)
         progress(f"phase noise estimate at 1 MHz: {estimate:.1f} dBc/Hz (bias chain {bias_part:.1f}, "
                  f"ring and buffer at the thermal bound {ring_part:.1f})")
@@ -137,6 +425,7 @@ def main():
             trim.TrimError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    progress(f"{bench.runs} transients, {bench.analysis_seconds:.0f} s of ngspice analysis time")
 
     print(f"code = {code}")
     print(f"f_model_mhz = {modelled:.3f}")
@@ -151,6 +440,13 @@ def main():
     print(f"tuning_min_step_mhz = {least_step:.3f}")
     print(f"power_uw = {power:.2f}")
     print(f"drift_mhz_per_k = {drift:.4f}")
+    if locks is not None:
+        print(f"code_27c = {code_trimmed}")
+        print(f"f_27c_mhz = {trimmed:.3f}")
+        print(f"vctrl_400_0c_v = {locks[0.0]:.4f}")
+        print(f"vctrl_400_100c_v = {locks[100.0]:.4f}")
+        print(f"drift_ctrl_v = {locks[100.0] - locks[0.0]:.4f}")
+        print(f"trim_hold_mv = {hold:.1f}")
     print(f"pn_1mhz_dbc = {estimate:.2f}")
     return 0
 

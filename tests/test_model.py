@@ -82,3 +82,65 @@ def test_model_rises_with_code_and_control():
     # 40 uA/V through the curve's slope at the centre current
     centre = currents.total(20, 0.85)
     assert vco.gain(20, 0.84, 0.86) == pytest.approx(vco.ring.slope(centre) * 40e-6, rel=1e-3)
+
+
+# Model at a corner
+
+TRUTH = model.RingCurve(f_max=1100.0, offset=-1e-6, knee=20e-6)
+
+
+def test_fit_ring_takes_codes_in_order_of_current():
+    currents = model.read_currents(current_log())
+    measured = {code: float(TRUTH(currents.total(code, 0.85))) for code in (63, 42, 21, 0)}
+    curve = model.fit_ring(currents, measured)
+    assert curve.f_max == pytest.approx(1100.0, rel=1e-4)
+    assert curve.offset == pytest.approx(-1e-6, rel=1e-3)
+
+
+def test_fit_ring_refuses_two_codes_at_one_current():
+    currents = model.read_currents(current_log(dac_step=0.0))
+    with pytest.raises(model.ModelError, match="must rise"):
+        model.fit_ring(currents, {0: 300.0, 1: 301.0, 2: 302.0, 3: 303.0})
+
+
+def test_build_runs_every_fitting_code_once_and_fits_them(monkeypatch):
+    currents = model.read_currents(current_log())
+    monkeypatch.setattr(model, "block_currents", lambda *arguments: currents)
+    asked = []
+
+    def frequency(code):
+        asked.append(code)
+        return float(TRUTH(currents.total(code, model.CENTRE)))
+
+    vco, measured = model.build("folder", "header", "netlist", 1.2, frequency)
+    assert asked == list(model.FIT_CODES)
+    assert sorted(measured) == sorted(model.FIT_CODES)
+    assert vco.frequency(30) == pytest.approx(float(TRUTH(currents.total(30, model.CENTRE))), rel=1e-5)
+    assert max(abs(error) for error in vco.residuals(measured).values()) < 1e-4
+
+
+def test_record_and_residuals():
+    currents = model.read_currents(current_log())
+    vco = model.Model(currents, TRUTH)
+    record = vco.record()
+    assert len(record) == model.CODES
+    assert record[17] == vco.frequency(17)
+    assert vco.residuals({17: record[17] / 1.02})[17] == pytest.approx(2.0)
+
+
+def test_pick_finds_the_code_nearest_400_mhz():
+    # 4 MHz a code from 300 MHz crosses 400 MHz at code 25
+    currents = model.read_currents(current_log(dac_step=0.2e-6))
+    vco = model.Model(currents, model.RingCurve(f_max=2e4, offset=currents.total(0, model.CENTRE) - 15e-6, knee=1e-3))
+    frequencies = vco.record()
+    picked = model.pick(vco)
+    nearest = min(range(model.CODES), key=lambda code: abs(frequencies[code] - 400.0))
+    assert abs(picked.code - nearest) <= 1
+    assert abs(frequencies[picked.code] - 400.0) < 2 * (frequencies[1] - frequencies[0])
+
+
+def test_pick_fails_when_the_ends_miss_400_mhz():
+    currents = model.read_currents(current_log())
+    vco = model.Model(currents, model.RingCurve(f_max=300.0, offset=-1e-6, knee=20e-6))
+    with pytest.raises(model.trim.OutOfRange):
+        model.pick(vco)

@@ -47,11 +47,13 @@ def control_megahertz(control, offset=0.0):
     return 400.0 + 900.0 * (control - 0.85) + offset
 
 
-def write_codes(folder, vdd=VDD, offset=0.0):
+def write_codes(folder, offset=0.0, transistors=(0, 1, 2, 3, 7, 8, 15, 16, 31, 32, 47, 48, 60, 61, 62, 63)):
     folder.mkdir(parents=True)
-    (folder / "codes.params").write_text(f"vdd = {vdd}\nskip = 3e-09\n")
+    lines = ["code current_ua model_mhz transistors_mhz"]
     for code in range(64):
-        write_clock(folder / f"code_{code:02d}.txt", code_megahertz(code, offset), vdd)
+        measured = f"{code_megahertz(code, offset) + 0.2:.4f}" if code in transistors else "-"
+        lines.append(f"{code} {8 + 0.2 * code:.5f} {code_megahertz(code, offset):.4f} {measured}")
+    (folder / "codes_record.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_trim(folder, code, vdd=VDD, offset=0.0):
@@ -60,12 +62,12 @@ def write_trim(folder, code, vdd=VDD, offset=0.0):
     (folder / "command.log").write_text("\n".join(log) + "\n")
     for control in plots.trim_bench.SWEEP:
         write_clock(folder / f"code{code:02d}_{round(control * 1000)}mv.txt", control_megahertz(control, offset), vdd,
-                    current=True)
+                    periods=30, current=True)
 
 
 def write_run(run, corners):
     for number, (corner, vdd) in enumerate(corners.items()):
-        write_codes(run / "spec" / "codes" / corner, vdd, offset=10.0 * number)
+        write_codes(run / "spec" / "codes" / corner, offset=10.0 * number)
         write_trim(run / "spec" / "trim" / corner, 8 + number, vdd, offset=2.0 * number)
 
 
@@ -73,37 +75,42 @@ def write_run(run, corners):
 
 def test_code_frequencies_known(tmp_path):
     write_codes(tmp_path / "codes")
-    measured = plots.code_frequencies(tmp_path / "codes", VDD)
-    expected = [code_megahertz(code) for code in range(64)]
-    assert measured == pytest.approx(expected, rel=2e-4)
+    record = plots.code_frequencies(tmp_path / "codes")
+    assert record.model == pytest.approx([code_megahertz(code) for code in range(64)], abs=1e-4)
+    assert sorted(record.transistors) == [0, 1, 2, 3, 7, 8, 15, 16, 31, 32, 47, 48, 60, 61, 62, 63]
+    assert record.transistors[8] == pytest.approx(code_megahertz(8) + 0.2, abs=1e-4)
 
 
 def test_code_frequencies_missing_code(tmp_path):
     write_codes(tmp_path / "codes")
-    (tmp_path / "codes" / "code_17.txt").unlink()
-    with pytest.raises(MeasureError, match="code_17.txt"):
-        plots.code_frequencies(tmp_path / "codes", VDD)
+    path = tmp_path / "codes" / "codes_record.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:18] + lines[19:]) + "\n")
+    with pytest.raises(plots.PlotError, match="holds code 18, code 17 was expected"):
+        plots.code_frequencies(tmp_path / "codes")
 
 
 def test_code_frequencies_garbled(tmp_path):
     write_codes(tmp_path / "codes")
-    path = tmp_path / "codes" / "code_05.txt"
+    path = tmp_path / "codes" / "codes_record.txt"
     lines = path.read_text().splitlines()
-    lines[40] = " 4.0e-10 half"
+    lines[6] = "5 9.0 fast -"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="code_05.txt: line 41 holds a non-numeric value"):
-        plots.code_frequencies(tmp_path / "codes", VDD)
+    with pytest.raises(plots.PlotError, match="line 7 cannot be read"):
+        plots.code_frequencies(tmp_path / "codes")
 
 
-def test_code_frequencies_other_supply(tmp_path):
-    write_codes(tmp_path / "codes", vdd=1.08)
-    with pytest.raises(plots.PlotError, match="vdd 1.08 V, the corner's is 1.2 V"):
-        plots.code_frequencies(tmp_path / "codes", VDD)
+def test_code_frequencies_short_record(tmp_path):
+    write_codes(tmp_path / "codes")
+    path = tmp_path / "codes" / "codes_record.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:40]) + "\n")
+    with pytest.raises(plots.PlotError, match="39 codes, 64 are needed"):
+        plots.code_frequencies(tmp_path / "codes")
 
 
 def test_code_frequencies_no_folder(tmp_path):
     with pytest.raises(plots.PlotError, match="no codes records"):
-        plots.code_frequencies(tmp_path / "absent", VDD)
+        plots.code_frequencies(tmp_path / "absent")
 
 
 # Picked code
@@ -176,7 +183,7 @@ def test_collect_orders_corners(tmp_path):
     write_run(tmp_path, CORNERS)
     codes, sweeps = plots.collect(tmp_path, CORNERS)
     assert list(codes) == list(CORNERS)
-    assert codes["ss_1p08V_0C"][0] == pytest.approx(code_megahertz(0, 10.0), rel=2e-4)
+    assert codes["ss_1p08V_0C"].model[0] == pytest.approx(code_megahertz(0, 10.0), rel=2e-4)
     assert sweeps["tt_1p20V_27C"].code == 8
     assert sweeps["ss_1p08V_0C"].code == 9
     assert sweeps["ss_1p08V_0C"].frequencies[-1] == pytest.approx(control_megahertz(0.90, 2.0), rel=2e-4)
@@ -229,3 +236,16 @@ def test_main_writes_both_figures(tmp_path):
         description = Image.open(path).text["Description"]
         assert "Generated by doc/plots.py from the test run" in description
         assert "Extracted core" in description
+
+
+def test_point_record_takes_the_longest_rerun(tmp_path):
+    for name in ("code08_850mv.txt", "code08_850mv_96ns.txt", "code08_850mv_154ns.txt", "code08_860mv_96ns.txt"):
+        (tmp_path / name).write_text("")
+    assert plots.point_record(tmp_path, "code08_850mv").name == "code08_850mv_154ns.txt"
+    assert plots.point_record(tmp_path, "code08_800mv").name == "code08_800mv.txt"
+
+
+def test_unsettled_trim_record_is_refused(tmp_path):
+    write_clock(tmp_path / "code08_850mv.txt", 400.0, periods=12, current=True)
+    with pytest.raises(MeasureError, match="windows"):
+        plots.point_frequency(tmp_path / "code08_850mv.txt", VDD)

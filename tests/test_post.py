@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 import signals
+from talrin import measure, post
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
@@ -226,74 +227,167 @@ def test_tune_ignores_crossings_before_skip(tmp_path):
     failed(run("tune", tmp_path), "rising crossings")
 
 
-# Codes bench
+# Settled windows
 
-def code_frequencies():
-    # code 0 above code 1, a jump at code 40 and code 63 below code 62
-    frequencies = 200e6 + 4e6 * np.arange(64)
-    frequencies[0] = 205e6
-    frequencies[40] = 365e6
-    frequencies[63] = 446e6
-    return frequencies
-
-
-def write_codes(folder, frequencies):
-    time = signals.uneven_time(55e-9, 50e-12)
-    for code, hertz in enumerate(frequencies):
-        write_wave(folder / f"code_{code:02d}.txt", {"time": time, "v(clk)": clock(time, hertz)})
-    write_params(folder / "codes.params", vdd=VDD, skip=3e-9)
+def drifting_clock(stop, hertz, drift, settle_at=None):
+    """Clock whose frequency rises by drift per second, held from settle_at on."""
+    time = signals.uneven_time(stop, 20e-12)
+    held = time if settle_at is None else np.minimum(time, settle_at)
+    cycles = hertz * (time + drift * held ** 2 / 2)
+    return time, VDD / 2 + VDD / 2 * np.clip(1.5 * np.sin(2 * np.pi * cycles + 0.4), -1, 1)
 
 
-def test_codes_prints_ends_and_steps(tmp_path):
-    write_codes(tmp_path, code_frequencies())
-    printed = figures(run("codes", tmp_path))
-    expected = {
-        "f_min_mhz": 205.0,
-        "f_max_mhz": 446.0,
-        "min_step_mhz": -2.0,
-        "max_step_mhz": 9.0,
-        "f_code32_mhz": 328.0,
-    }
-    same_figures(printed, expected, abs=2e-3)
+def test_tail_windows_reads_the_last_window():
+    time, wave = drifting_clock(60e-9, 400e6, 0.0)
+    settling = post.tail_windows(time, wave, VDD / 2)
+    assert settling.frequency == pytest.approx(400e6, rel=1e-5)
+    assert settling.change < 1e-5
+    assert settling.stop - settling.start == pytest.approx(8 / 400e6, rel=1e-4)
+    assert settling.stop > 60e-9 - 2.5e-9
+    assert post.is_settled(settling)
 
 
-def test_codes_fails_on_missing_code(tmp_path):
-    write_codes(tmp_path, code_frequencies())
-    (tmp_path / "code_17.txt").unlink()
-    failed(run("codes", tmp_path), "code_17.txt")
+def test_tail_windows_reports_a_drifting_end():
+    # 1 % of 400 MHz per 10 ns: near 428 MHz, windows of 8 periods lie 18.7 ns apart
+    time, wave = drifting_clock(80e-9, 400e6, 0.01 / 10e-9)
+    settling = post.tail_windows(time, wave, VDD / 2)
+    assert settling.change == pytest.approx(0.0187 / 1.07, rel=0.05)
+    assert not post.is_settled(settling)
 
 
-# Supply bench
-
-def write_supply(folder, frequencies):
-    time = signals.uneven_time(40e-9, 20e-12)
-    for point, hertz in frequencies.items():
-        supply = float(point.replace("p", "."))
-        # A 0.1 V swing around each supply's own mid level misses every other supply's mid level.
-        write_wave(folder / f"supply_{point}.txt", {"time": time, "v(clk)": clock(time, hertz, supply, 0.1)})
-    write_params(folder / "supply.params", skip=3e-9)
+def test_tail_windows_ignores_an_early_agreeing_pair():
+    # flat until 45 ns, then drifting: the first two windows agree, the last two do not
+    time, wave = drifting_clock(90e-9, 400e6, 0.0)
+    cycles = 400e6 * time + 400e6 * 0.01 / 10e-9 * np.maximum(time - 45e-9, 0) ** 2 / 2
+    wave = VDD / 2 + VDD / 2 * np.clip(1.5 * np.sin(2 * np.pi * cycles + 0.4), -1, 1)
+    assert measure.settled_window(time, wave, VDD / 2, 8, 0.002).start < 45e-9
+    assert not post.is_settled(post.tail_windows(time, wave, VDD / 2))
 
 
-@pytest.mark.parametrize(
-    "frequencies",
-    [
-        {"1p08": 395e6, "1p20": 400e6, "1p32": 402e6},
-        {"1p08": 402e6, "1p20": 400e6, "1p32": 395e6},
-    ],
-)
-def test_supply_prints_pushing(tmp_path, frequencies):
-    write_supply(tmp_path, frequencies)
-    printed = figures(run("supply", tmp_path))
-    assert list(printed) == ["f_1p08_mhz", "f_1p20_mhz", "f_1p32_mhz", "pushing_pct"]
-    for point, hertz in frequencies.items():
-        assert printed[f"f_{point}_mhz"] == pytest.approx(hertz / 1e6, rel=1e-5)
-    assert printed["pushing_pct"] == pytest.approx(1.75, abs=1e-3)
+def test_tail_windows_needs_two_whole_windows():
+    time, wave = drifting_clock(41e-9, 400e6, 0.0)
+    with pytest.raises(measure.MeasureError, match="17 are needed"):
+        post.tail_windows(time, wave, VDD / 2)
 
 
-def test_supply_fails_on_missing_params(tmp_path):
-    write_supply(tmp_path, {"1p08": 395e6, "1p20": 400e6, "1p32": 402e6})
-    (tmp_path / "supply.params").write_text("")
-    failed(run("supply", tmp_path), "missing skip")
+# Code rows
+
+def model_record():
+    return [300.0 + 4.0 * code for code in range(64)]
+
+
+def transistor_codes(**changes):
+    measured = {code: 300.5 + 4.0 * code for code in post.TRANSISTOR_CODES}
+    measured.update({int(code[1:]): value for code, value in changes.items()})
+    return measured
+
+
+def by_row(figures):
+    return {figure.row: figure for figure in figures}
+
+
+def test_codes_take_the_worse_end_from_each_side():
+    figures = by_row(post.codes(model_record(), transistor_codes(c63=550.0)))
+    assert [figure.name for figure in figures.values()] == ["f_min_mhz", "f_max_mhz", "min_step_mhz", "max_step_mhz"]
+
+    # code 0 is higher on the transistors, code 63 lower on the transistors
+    assert figures["range_low"].value == 300.5 and figures["range_low"].source == "transistors"
+    assert figures["range_low"].model == 300.0
+    assert figures["range_high"].value == 550.0 and figures["range_high"].source == "transistors"
+    assert figures["range_high"].model == 552.0
+
+
+def test_codes_take_the_steps_from_the_model_between_transistor_codes():
+    record = model_record()
+    record[40] -= 2.5
+    figures = by_row(post.codes(record, transistor_codes()))
+    assert figures["monotonic"].value == pytest.approx(1.5)
+    assert figures["monotonic"].source == "model"
+    assert figures["monotonic"].model_where == "codes 39 to 40"
+    assert figures["step"].value == pytest.approx(6.5)
+    assert figures["step"].source == "model"
+    assert figures["step"].transistors == pytest.approx(4.0)
+
+
+def test_codes_take_the_steps_from_the_transistors_at_their_carries():
+    figures = by_row(post.codes(model_record(), transistor_codes(c32=300.5 + 4.0 * 31 - 0.7, c48=300.5 + 4.0 * 48 + 5.1)))
+    assert figures["monotonic"].value == pytest.approx(-0.7)
+    assert figures["monotonic"].source == "transistors"
+    assert figures["monotonic"].transistors_where == "codes 31 to 32"
+    assert figures["step"].value == pytest.approx(9.1)
+    assert figures["step"].transistors_where == "codes 47 to 48"
+
+
+def test_codes_steps_skip_codes_the_transistors_did_not_run():
+    # 3 to 7 and 8 to 15 are not adjacent, so their gaps are no steps
+    measured = {0: 300.0, 1: 304.0, 3: 312.0, 7: 340.0, 63: 560.0}
+    figures = by_row(post.codes(model_record(), measured))
+    assert figures["step"].transistors == pytest.approx(4.0)
+
+
+def test_codes_label_a_tie():
+    figures = by_row(post.codes(model_record(), {0: 300.0, 1: 304.0, 63: 552.0}))
+    assert figures["range_low"].source == "model and transistors"
+
+
+@pytest.mark.parametrize("record, measured, message", [
+    (list(range(63)), {0: 1.0, 1: 2.0, 63: 3.0}, "63 codes"),
+    ([300.0 + code for code in range(64)], {1: 2.0, 2: 3.0, 63: 3.0}, "lack code 0"),
+    ([300.0 + code for code in range(64)], {0: 1.0, 1: 2.0}, "lack code 63"),
+    ([300.0 + code for code in range(64)], {0: 1.0, 2: 2.0, 63: 3.0}, "no two adjacent"),
+    ([300.0 + code for code in range(63)] + [float("nan")], {0: 1.0, 1: 2.0, 63: 3.0}, "not finite"),
+    ([300.0 + code for code in range(64)], {0: 1.0, 1: 2.0, 63: 3.0, 64: 4.0}, "outside"),
+])
+def test_codes_refuse_a_broken_record(record, measured, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        post.codes(record, measured)
+
+
+def test_post_no_longer_runs_the_command_benches(tmp_path):
+    for bench in ("codes", "supply"):
+        result = run(bench, tmp_path)
+        assert result.returncode != 0 and result.stdout == ""
+
+
+# Supply pushing
+
+SUPPLY_FREQUENCIES = {
+    0: {1.08: 330.0, 1.20: 335.0, 1.32: 338.0},
+    9: {1.08: 396.6, 1.20: 330.1, 1.32: 214.8},
+    63: {1.08: 640.0, 1.20: 660.0, 1.32: 700.0},
+}
+
+
+def test_supply_prints_each_code_and_the_worst():
+    printed = dict(post.supply(SUPPLY_FREQUENCIES, 9))
+    assert printed["pushing_code0_pct"] == pytest.approx(8 / 335 * 100)
+    assert printed["pushing_picked_pct"] == pytest.approx((396.6 - 214.8) / 330.1 * 100)
+    assert printed["pushing_code63_pct"] == pytest.approx(60 / 660 * 100)
+    assert printed["pushing_pct"] == printed["pushing_picked_pct"]
+    assert printed["picked_code"] == 9
+    assert printed["f_picked_1p32_mhz"] == 214.8
+    assert list(printed)[-1] == "pushing_pct"
+
+
+def test_supply_worst_can_come_from_an_end_code():
+    frequencies = {code: dict(values) for code, values in SUPPLY_FREQUENCIES.items()}
+    frequencies[9] = {1.08: 398.0, 1.20: 400.0, 1.32: 401.0}
+    printed = dict(post.supply(frequencies, 9))
+    assert printed["pushing_pct"] == pytest.approx(60 / 660 * 100)
+
+
+def test_supply_at_a_picked_end_code():
+    printed = dict(post.supply(SUPPLY_FREQUENCIES, 63))
+    assert printed["pushing_picked_pct"] == printed["pushing_code63_pct"]
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    ({0: SUPPLY_FREQUENCIES[0], 63: SUPPLY_FREQUENCIES[63]}, "no frequencies at code 9"),
+    ({**SUPPLY_FREQUENCIES, 0: {1.08: 330.0, 1.20: 335.0}}, "0 frequencies at 1.32 V"),
+])
+def test_supply_refuses_a_missing_point(frequencies, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        post.supply(frequencies, 9)
 
 
 # Carries bench
