@@ -200,181 +200,267 @@ The sequence below counts the rising edges of ``ref_clk`` from the first one aft
 Results
 -------
 
-Every figure in this section is from the CI run of commit 4ba25a5, which simulated the drawn core after extraction with the schematic buffer and flop, and the schematics of the input stage, DAC, sink and bias at DC for the model. The view column gives the specification's view of each row. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed).
+Every figure in this section is from the CI run of commit 50d77d8, which simulated the drawn core after extraction with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, sink and bias at DC for the model. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, except the last row, which is the ``trim`` bench's own lines in the same run, because signoff records no value of a row that one corner leaves without a figure.
 
-.. list-table:: Results, CI run of commit 4ba25a5
+.. list-table:: Results, CI run of commit 50d77d8
    :header-rows: 1
 
    * - Row
      - Limit
-     - View
      - tt_1p20V_27C
      - ss_1p08V_0C
-     - ss_1p32V_0C
+     - ss_1p08V_100C
      - ff_1p08V_100C
+     - ff_1p32V_0C
    * - Tuning over 0.80 to 0.90 V at code 32 (MHz)
      - 35 to 100
-     - not stated
      - 70.6 (29.4)
      -
      -
      -
-   * - Swing at the flop's clock pin, code 32 (% of vdd)
+     -
+   * - Swing at the flop's clock pin, code 32 (%)
      - at least 90
-     - not stated
      - 104.4 (14.4)
      - 109.7 (19.7)
-     - 104.4 (14.4)
+     - 106.5 (16.5)
      - 103.5 (13.5)
-   * - Code picked by the procedure on the model
-     - 
-     - 
-     - 8
-     - 41
-     - 18
-     - 9
+     - 102.9 (12.9)
    * - Model at the picked code off 400 MHz (%)
      - at most 2
-     - model
-     - 0.35 (1.65)
-     - 0.04 (1.96)
-     - 0.41 (1.59)
-     - 0.72 (1.28)
+     - 0.527 (1.473)
+     - 0.03 (1.97)
+     - 0.356 (1.644)
+     - 0.478 (1.522)
+     - 0.884 (1.116)
    * - Transistors at the picked code off 400 MHz (%)
      - at most 4
-     - extracted
-     - 0.21 (3.79)
-     - 0.07 (3.93)
-     - 0.30 (3.70)
-     - 0.57 (3.43)
+     - 0.357 (3.643)
+     - 0.068 (3.932)
+     - 0.456 (3.544)
+     - 0.707 (3.293)
+     - 0.806 (3.194)
    * - Model against the transistors at the picked code (%)
      - at most 2
-     - extracted
-     - 0.14 (1.86)
-     - 0.11 (1.90)
-     - 0.11 (1.89)
-     - 0.15 (1.85)
+     - 0.171 (1.829)
+     - 0.098 (1.902)
+     - 0.1 (1.9)
+     - 0.228 (1.772)
+     - 0.077 (1.923)
    * - Code 0 (MHz)
      - at most 360
-     - extracted
-     - 356.8 (3.2)
-     - 289.4 (70.6)
-     - 309.2 (50.8)
-     - 333.8 (26.2)
+     - 355.9 (4.1)
+     - 289.1 (70.9)
+     - 276.7 (83.3)
+     - 330.4 (29.6)
+     - 338.9 (21.1)
    * - Code 63 (MHz)
      - at least 440
-     - extracted
-     - 606.7 (166.7)
+     - 606.5 (166.5)
      - 441.7 (1.7)
-     - 562.3 (122.3)
-     - 641.3 (201.3)
+     - 444.7 (4.7)
+     - 641.0 (201.0)
+     - 753.3 (313.3)
    * - Least step between codes (MHz)
      - at least 0
-     - schematic
-     - 2.83 (2.83)
-     - 1.65 (1.65)
-     - 3.03 (3.03)
-     - 2.98 (2.98)
+     - 2.842 (2.842)
+     - 1.644 (1.644)
+     - 1.673 (1.673)
+     - 3.018 (3.018)
+     - 3.883 (3.883)
    * - Largest step between codes (MHz)
      - at most 8
-     - schematic
-     - 5.59 (2.41)
-     - 3.33 (4.67)
-     - 5.62 (2.38)
-     - 7.86 (0.14)
+     - 5.702 (2.298)
+     - 3.421 (4.579)
+     - 4.062 (3.938)
+     - 7.899 (0.101)
+     - 9.609 (-1.609), missed
    * - Gain, 0.80 to 0.85 V, picked code (MHz/V)
      - 350 to 1000
-     - schematic
-     - 990.5 (9.5)
-     - 396.6 (46.6)
-     - 952.5 (47.5)
-     - 917.9 (82.1)
+     - 1003.1 (-3.1), missed
+     - 396.9 (46.9)
+     - 260.0 (-90.0), missed
+     - 921.6 (78.4)
+     - 2278.4 (-1278.4), missed
    * - Gain, 0.85 to 0.90 V, picked code (MHz/V)
      - 350 to 1000
-     - schematic
-     - 876.7 (123.3)
-     - 360.0 (10.0)
-     - 864.8 (135.2)
-     - 801.9 (198.1)
+     - 883.5 (116.5)
+     - 359.9 (9.9)
+     - 238.3 (-111.7), missed
+     - 799.6 (200.4)
+     - 1973.8 (-973.8), missed
    * - Least rise over a 10 mV control step (MHz)
      - at least 0
-     - schematic
-     - 8.38 (8.38)
-     - 3.45 (3.45)
-     - 8.34 (8.34)
-     - 7.45 (7.45)
+     - 8.443 (8.443)
+     - 3.449 (3.449)
+     - 2.29 (2.29)
+     - 7.551 (7.551)
+     - 18.4 (18.4)
    * - Control-pin current at 0.90 V, 100 C and 1.32 V (pA)
      - at most 100
-     - schematic
-     - 8.90e-6 (100)
-     - 8.85e-6 (100)
-     - 8.85e-6 (100)
-     - 8.90e-6 (100)
-   * - Supply pushing, code 32, 1.08 to 1.32 V (%)
+     - 8.9e-06 (100.0)
+     - 8.85e-06 (100.0)
+     - 8.85e-06 (100.0)
+     - 8.9e-06 (100.0)
+     - 8.9e-06 (100.0)
+   * - Supply pushing, codes 0, picked and 63, 1.08 to 1.32 V (%)
      - at most 25
-     - extracted
-     - 10.6 (14.4)
-     - 18.1 (6.9)
-     - 18.1 (6.9)
-     - 18.3 (6.7)
-   * - Counter against the transistors in one window, code 32 (counts)
-     - at most 1
-     - extracted
-     - 0.22 (0.78)
-     - 0.43 (0.57)
-     - 0.21 (0.79)
-     - 0.67 (0.33)
+     - 17.8 (7.2)
+     - 23.6 (1.4)
+     - 21.2 (3.8)
+     - 83.3 (-58.3), missed
+     - 23.0 (2.0)
    * - Power at the picked code (uW)
      - at most 180
-     - extracted
-     - 154.1 (25.9)
+     - 154.0 (26.0)
+     -
      -
      -
      -
    * - Power at the picked code, stretch (uW)
      - at most 120
-     - extracted
-     - 154.1 (-34.1), not met
+     - 154.0 (-34.0), missed
+     -
+     -
+     -
+     -
+   * - Frequency sigma over mean from mismatch, code 32, 30 seeds
+     - at most 0.03
+     - 0.02664 (0.00336)
+     -
      -
      -
      -
    * - Phase noise at 1 MHz, estimate, stretch (dBc/Hz)
      - -110 to -85
-     - model
-     - -77.9 (-7.1), not met
+     - -77.9 (-7.1), missed
      -
      -
      -
-   * - Frequency sigma over mean from mismatch, code 32, 30 seeds (%)
-     - at most 3
-     - schematic
-     - 2.66 (0.34)
+     -
+   * - Counter against the transistors in one window, code 32 (count)
+     - at most 1
+     - 0.222 (0.778)
+     - 0.434 (0.566)
+     - 0.404 (0.596)
+     - 0.665 (0.335)
+     - 0.221 (0.779)
+   * - logic_bench
+     - at most 0
+     - 0 (0)
      -
      -
      -
+     -
+   * - logic_reset
+     - at most 0
+     - 0 (0)
+     -
+     -
+     -
+     -
+   * - flow_vco_period (ns)
+     - at most 1
+     - 1 (0)
+     -
+     -
+     -
+     -
+   * - flow_div_period (ns)
+     - at most 2
+     - 2 (0)
+     -
+     -
+     -
+     -
+   * - flow_derate (%)
+     - at least 5
+     - 5 (0)
+     -
+     -
+     -
+     -
+   * - flow_setup_slow (ns)
+     - at least 0
+     - 0.1819 (0.1819)
+     -
+     -
+     -
+     -
+   * - flow_setup_fast (ns)
+     - at least 0
+     - 0.6589 (0.6589)
+     -
+     -
+     -
+     -
+   * - flow_hold_slow (ns)
+     - at least 0
+     - 0.2745 (0.2745)
+     -
+     -
+     -
+     -
+   * - flow_hold_fast (ns)
+     - at least 0
+     - 0.1157 (0.1157)
+     -
+     -
+     -
+     -
+   * - flow_routed
+     - at most 0
+     - 0 (0)
+     -
+     -
+     -
+     -
+   * - Starving current against three times isum, 2.5 to 20 uA (%)
+     - at most 10
+     - 58.7 (-48.7), missed
+     - 28.1 (-18.1), missed
+     - 43.6 (-33.6), missed
+     - 68.9 (-58.9), missed
+     - 81.5 (-71.5), missed
+   * - Ring with both bias lines at the rails (MHz)
+     - at least 700
+     - 1135.2 (435.2)
+     - 711.4 (11.4)
+     - 699.6 (-0.36), missed
+     - 1116.8 (416.8)
+     - 1695.3 (995.3)
    * - Least step across the carries, 30 seeds (MHz)
      - at least 0
-     - extracted
-     - 2.49 (2.49)
+     - 2.488 (2.488), worst of 30 seeds
+     -
      -
      -
      -
    * - Largest step across the carries, 30 seeds (MHz)
      - at most 8
-     - extracted
-     - 6.12 (1.88)
+     - 6.115 (1.885), worst of 30 seeds
      -
      -
      -
-   * - Drift of the trimmed part from 0 to 100 C (MHz/K)
-     - 
-     - extracted
-     - -0.598
-     - 0.016
-     - -0.295
-     - -0.807
+     -
+   * - Bandwidth from vctrl to the NMOS line (MHz)
+     - at least 20
+     - 43.9 (23.9)
+     - 51.6 (31.6)
+     - 44.9 (24.9)
+     - 39.5 (19.5)
+     - 41.8 (21.8)
+   * - Lock point at 0 and 100 C after a trim at 27 C, inside the window by (mV)
+     - at least 0
+     - -12.5 (-12.5), missed
+     - 42.7 (42.7)
+     - 42.7 (42.7)
+     - no trim at 27 C, missed
+     - -58.9 (-58.9), missed
 
-The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic, where it is over 3 % (see the README). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The margins are smallest at code 0 at tt_1p20V_27C, code 63 at ss_1p08V_0C, the largest step at ff_1p08V_100C and the lower-half gain at tt_1p20V_27C. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it.
+The gain, the step and the range above hold over the five corners only in part. Over the five corners the code range runs from 276.7 to 355.9 MHz at code 0 and from 441.7 to 753.3 MHz at code 63, and the largest step between codes is 3.4 to 9.6 MHz, over its 8 MHz at ff_1p32V_0C. The gain at the picked code runs from 238 MHz/V at ss_1p08V_100C to 2278 MHz/V at ff_1p32V_0C, so at those two corners, and at tt in the lower half of the window, your loop sees a gain outside 350 to 1000 MHz/V. Pushing is the worst of code 0, the picked code and code 63, and at ff_1p08V_100C it reaches 83 % at code 0. These misses come from the present bias, which subtracts a current that follows the supply and the temperature, and they stand in ``signoff/pending``.
+
+The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic, where 30 fixed seeds read 2.89 to 2.91 %, under its 3 % by less than the estimate's own spread (see the README). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 13 to 18 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it.
 
 The counter logic passed its self-checking testbench and its reset test in Icarus, with no failure and no unknown output. The stock OpenROAD flow routed it with no violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate. Setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and hold slack 0.275 and 0.116 ns.
 
@@ -383,15 +469,46 @@ Plots
 
 .. figure:: frequency_vs_control.png
 
-   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, CI run of commit 4ba25a5.
+   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, settled windows, CI run of commit 50d77d8.
 
 .. figure:: frequency_vs_code.png
 
-   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. Extracted core, CI run of commit 4ba25a5.
+   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. The lines are the model built at each corner, and the dots the extracted core at codes 0 to 3, the four major carries and 60 to 63. CI run of commit 50d77d8.
 
 You can draw both plots from any sign-off run folder with ``python3 doc/plots.py build/signoff/talrin``, which needs matplotlib. The script stops with an error on a missing corner or record rather than drawing part of a curve.
 
 Drift of a trimmed part over temperature
 ----------------------------------------
 
-The trim holds only at the temperature where it was made. The trim bench runs the picked code at 0 and 100 C at each corner's process and supply (CI run of commit 4ba25a5, extracted). A part trimmed at tt_1p20V_27C runs at 410.9 MHz at 0 C and 351.1 MHz at 100 C, -0.60 MHz/K on average and steeper above 27 C. At ff and 1.08 V the code picked at 100 C runs at 478.4 MHz at 0 C (-0.81 MHz/K), at ss and 1.32 V the code picked at 0 C runs at 369.3 MHz at 100 C (-0.29 MHz/K), and at ss and 1.08 V the drift is 0.016 MHz/K. The difference between the corners was not traced to its devices. At the typical corner's gain of about 930 MHz/V, 60 MHz is about 65 mV of control voltage, more than half the 0.80 to 0.90 V window. You must therefore trim at the temperature of use, or leave the loop room to move the control voltage by that much over the temperature range.
+The trim holds only near the temperature where it was made. The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (CI run of commit 50d77d8, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - Code picked at 27 C
+     - Control voltage for 400 MHz at 0 C (V)
+     - At 100 C (V)
+     - Nearest distance inside the window (mV)
+   * - tt, 1.20 V
+     - 8
+     - 0.840
+     - 0.913
+     - -12.5
+   * - ss, 1.08 V
+     - 41
+     - 0.849
+     - 0.843
+     - 42.7
+   * - ff, 1.08 V
+     - none
+     -
+     -
+     - no trim: codes 0 and 63 read 133 and 210 counts at 27 C
+   * - ff, 1.32 V
+     - 12
+     - 0.828
+     - 0.959
+     - -58.9
+
+A part trimmed at 27 C at tt therefore needs about 0.91 V at 100 C, outside the window, and at ff and 1.32 V about 0.96 V. At ff and 1.08 V the range does not reach down to 400 MHz at 27 C, so such a part cannot be trimmed at room temperature at all. The lock point rises with temperature because the present bias subtracts a current that grows with temperature (design notes, gain product and drift after trim). Until the bias is redesigned, you must trim at the temperature of use, or leave the loop room to move the control voltage by up to 0.13 V over 0 to 100 C. The row stands in ``signoff/pending``.

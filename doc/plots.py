@@ -150,8 +150,10 @@ def point_frequency(path, vdd):
 
 def point_record(folder, base):
     """The record that the bench kept for one point: its longest rerun, or its first run."""
-    reruns = sorted(Path(folder).glob(f"{base}_*ns.txt"), key=lambda path: int(path.stem.rsplit("_", 1)[1][:-2]))
-    return reruns[-1] if reruns else Path(folder) / f"{base}.txt"
+    # a rerun adds its length to the point's own name; a point at another temperature adds "_0c" first
+    pattern = re.compile(rf"{re.escape(base)}_(\d+)ns\.txt")
+    reruns = sorted((int(match[1]), path) for path in Path(folder).iterdir() if (match := pattern.fullmatch(path.name)))
+    return reruns[-1][1] if reruns else Path(folder) / f"{base}.txt"
 
 
 def control_frequencies(folder, vdd):

@@ -239,7 +239,8 @@ def test_main_writes_both_figures(tmp_path):
 
 
 def test_point_record_takes_the_longest_rerun(tmp_path):
-    for name in ("code08_850mv.txt", "code08_850mv_96ns.txt", "code08_850mv_154ns.txt", "code08_860mv_96ns.txt"):
+    for name in ("code08_850mv.txt", "code08_850mv_96ns.txt", "code08_850mv_154ns.txt", "code08_860mv_96ns.txt",
+                 "code08_850mv_100c.txt", "code08_850mv_100c_246ns.txt"):
         (tmp_path / name).write_text("")
     assert plots.point_record(tmp_path, "code08_850mv").name == "code08_850mv_154ns.txt"
     assert plots.point_record(tmp_path, "code08_800mv").name == "code08_800mv.txt"

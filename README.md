@@ -36,40 +36,55 @@ Beside the macro you get its production trim procedure and the logic that it rea
 
 ## Results
 
-Every figure in this section is from one CI run: `.ci/run` in a fresh clone of commit 4ba25a5 with an empty HOME, on 2026-12-25 and 26 (54.1 minutes). That run stopped at its last step, the run table, which did not yet know the logic and flow benches that run no ngspice. Both `signoff run` verdicts came before it (talrin `SIGNOFF OPEN` with only the mirror row failing, talrin_core `SIGNOFF PASS`). A second `.ci/run`, in a fresh clone of commit c1d811d with an empty HOME, ran to the end with exit 0 in 54.3 minutes, with the same two verdicts and a `spec/values.csv` identical to the first run's (17,695 ngspice seconds, the longest process 618 s). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim` bench also ran the schematics of the input stage, DAC, sink and bias at DC for the model, and the `mirror` bench runs the bias and stage schematics. `spec/values.csv` of that run labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). A missed row stands in `signoff/pending`.
+Every figure in this section is from one CI run: `.ci/run` in a fresh clone of commit 50d77d8 with an empty HOME, on 2026-12-26 (88.2 minutes, exit 0). `signoff run signoff/talrin.toml` ended `SIGNOFF OPEN` (26 of 33 rows met, every miss listed in `signoff/pending`, the three planted faults caught) and `signoff run signoff/talrin_core.toml` ended `SIGNOFF PASS`. The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop, at the five corners of the locked limits. The `trim`, `codes` and `supply` benches also ran the schematics of the input stage, DAC, sink and bias at DC for the model, and the `mirror` and `tuning` benches run schematics only. `spec/values.csv` of that run labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, except the `trim_hold` row: signoff records no value of a row that one corner leaves without a figure, so its cells are the `trim` bench's own lines in the same run.
 
-| Row | Limit | tt_1p20V_27C | ss_1p08V_0C | ss_1p32V_0C | ff_1p08V_100C |
-|---|---|---|---|---|---|
-| function_tt: tuning over 0.80 to 0.90 V at code 32 (MHz) | 35 to 100 | 70.6 (29.4) |  |  |  |
-| function: swing at the flop's clock pin, code 32 (%) | at least 90 | 104.4 (14.4) | 109.7 (19.7) | 104.4 (14.4) | 103.5 (13.5) |
-| code picked by the procedure on the model | | 8 | 41 | 18 | 9 |
-| trim_model: model at the picked code off 400 MHz (%) | at most 2 | 0.35 (1.65) | 0.04 (1.96) | 0.41 (1.59) | 0.72 (1.28) |
-| trim_freq: extracted core at the picked code off 400 MHz (%) | at most 4 | 0.21 (3.79) | 0.07 (3.93) | 0.30 (3.70) | 0.57 (3.43) |
-| model_agree: model against the extracted core at the picked code (%) | at most 2 | 0.14 (1.86) | 0.11 (1.90) | 0.11 (1.89) | 0.15 (1.85) |
-| range_low: code 0 (MHz) | at most 360 | 356.8 (3.2) | 289.4 (70.6) | 309.2 (50.8) | 333.8 (26.2) |
-| range_high: code 63 (MHz) | at least 440 | 606.7 (166.7) | 441.7 (1.7) | 562.3 (122.3) | 641.3 (201.3) |
-| monotonic: least step (MHz) | at least 0 | 2.83 (2.83) | 1.65 (1.65) | 3.03 (3.03) | 2.98 (2.98) |
-| step: largest step (MHz) | at most 8 | 5.59 (2.41) | 3.33 (4.67) | 5.62 (2.38) | 7.86 (0.14) |
-| kvco_low (MHz/V) | 350 to 1000 | 990.5 (9.5) | 396.6 (46.6) | 952.5 (47.5) | 917.9 (82.1) |
-| kvco_high (MHz/V) | 350 to 1000 | 876.7 (123.3) | 360.0 (10.0) | 864.8 (135.2) | 801.9 (198.1) |
-| kvco_monotonic: least 10 mV step (MHz) | at least 0 | 8.38 (8.38) | 3.45 (3.45) | 8.34 (8.34) | 7.45 (7.45) |
-| ctrl_leak at 0.90 V, 100 C, 1.32 V (pA) | at most 100 | 8.90e-6 (100) | 8.85e-6 (100) | 8.85e-6 (100) | 8.90e-6 (100) |
-| pushing: code 32, 1.08 to 1.32 V (%) | at most 25 | 10.6 (14.4) | 18.1 (6.9) | 18.1 (6.9) | 18.3 (6.7) |
-| count_window: counter against the transistors, code 32 (counts) | at most 1 | 0.22 (0.78) | 0.43 (0.57) | 0.21 (0.79) | 0.67 (0.33) |
-| power at the picked code (uW) | at most 180 | 154.1 (25.9) |  |  |  |
-| power_stretch (uW) | at most 120, stretch | 154.1 (-34.1), not met |  |  |  |
-| phase_noise: estimate at 1 MHz (dBc/Hz) | -110 to -85, stretch | -77.9 (-7.1), not met |  |  |  |
-| sigma: frequency sigma over mean, code 32, 30 seeds | at most 0.03 | 0.0266 (0.0034) | | | |
-| carry_monotonic: least carry step, 30 seeds (MHz) | at least 0 | 2.49 (2.49) | | | |
-| carry_step: largest carry step, 30 seeds (MHz) | at most 8 | 6.12 (1.88) | | | |
-| ceiling: extracted ring, bias lines at the rails (MHz) | at least 700 | 1135.2 (435.2) | 711.4 (11.4) | 1159.4 (459.4) | 1116.8 (416.8) |
-| mirror: starving current against 3 isum, 2.5 to 20 uA (%) | at most 10 | 58.7 (-48.7), missed | 28.1 (-18.1), missed | 55.1 (-45.1), missed | 68.9 (-58.9), missed |
+| Row | Limit | Unit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
+|---|---|---|---|---|---|---|---|
+| function_tt | 35 to 100 | MHz | 70.6 (29.4) |  |  |  |  |
+| function | at least 90 | % | 104.4 (14.4) | 109.7 (19.7) | 106.5 (16.5) | 103.5 (13.5) | 102.9 (12.9) |
+| trim_model | at most 2 | % | 0.527 (1.473) | 0.03 (1.97) | 0.356 (1.644) | 0.478 (1.522) | 0.884 (1.116) |
+| trim_freq | at most 4 | % | 0.357 (3.643) | 0.068 (3.932) | 0.456 (3.544) | 0.707 (3.293) | 0.806 (3.194) |
+| model_agree | at most 2 | % | 0.171 (1.829) | 0.098 (1.902) | 0.1 (1.9) | 0.228 (1.772) | 0.077 (1.923) |
+| range_low | at most 360 | MHz | 355.9 (4.1) | 289.1 (70.9) | 276.7 (83.3) | 330.4 (29.6) | 338.9 (21.1) |
+| range_high | at least 440 | MHz | 606.5 (166.5) | 441.7 (1.7) | 444.7 (4.7) | 641.0 (201.0) | 753.3 (313.3) |
+| monotonic | at least 0 | MHz | 2.842 (2.842) | 1.644 (1.644) | 1.673 (1.673) | 3.018 (3.018) | 3.883 (3.883) |
+| step | at most 8 | MHz | 5.702 (2.298) | 3.421 (4.579) | 4.062 (3.938) | 7.899 (0.101) | 9.609 (-1.609), missed |
+| kvco_low | 350 to 1000 | MHz/V | 1003.1 (-3.1), missed | 396.9 (46.9) | 260.0 (-90.0), missed | 921.6 (78.4) | 2278.4 (-1278.4), missed |
+| kvco_high | 350 to 1000 | MHz/V | 883.5 (116.5) | 359.9 (9.9) | 238.3 (-111.7), missed | 799.6 (200.4) | 1973.8 (-973.8), missed |
+| kvco_monotonic | at least 0 | MHz | 8.443 (8.443) | 3.449 (3.449) | 2.29 (2.29) | 7.551 (7.551) | 18.4 (18.4) |
+| ctrl_leak | at most 100 | pA | 8.9e-06 (100.0) | 8.85e-06 (100.0) | 8.85e-06 (100.0) | 8.9e-06 (100.0) | 8.9e-06 (100.0) |
+| pushing | at most 25 | % | 17.8 (7.2) | 23.6 (1.4) | 21.2 (3.8) | 83.3 (-58.3), missed | 23.0 (2.0) |
+| power | at most 180 | uW | 154.0 (26.0) |  |  |  |  |
+| power_stretch | at most 120 | uW | 154.0 (-34.0), missed |  |  |  |  |
+| sigma | at most 0.03 |  | 0.02664 (0.00336) |  |  |  |  |
+| phase_noise | -110 to -85 | dBc/Hz | -77.9 (-7.1), missed |  |  |  |  |
+| count_window | at most 1 | count | 0.222 (0.778) | 0.434 (0.566) | 0.404 (0.596) | 0.665 (0.335) | 0.221 (0.779) |
+| logic_bench | at most 0 |  | 0 (0) |  |  |  |  |
+| logic_reset | at most 0 |  | 0 (0) |  |  |  |  |
+| flow_vco_period | at most 1 | ns | 1 (0) |  |  |  |  |
+| flow_div_period | at most 2 | ns | 2 (0) |  |  |  |  |
+| flow_derate | at least 5 | % | 5 (0) |  |  |  |  |
+| flow_setup_slow | at least 0 | ns | 0.1819 (0.1819) |  |  |  |  |
+| flow_setup_fast | at least 0 | ns | 0.6589 (0.6589) |  |  |  |  |
+| flow_hold_slow | at least 0 | ns | 0.2745 (0.2745) |  |  |  |  |
+| flow_hold_fast | at least 0 | ns | 0.1157 (0.1157) |  |  |  |  |
+| flow_routed | at most 0 |  | 0 (0) |  |  |  |  |
+| mirror | at most 10 | % | 58.7 (-48.7), missed | 28.1 (-18.1), missed | 43.6 (-33.6), missed | 68.9 (-58.9), missed | 81.5 (-71.5), missed |
+| ceiling | at least 700 | MHz | 1135.2 (435.2) | 711.4 (11.4) | 699.6 (-0.36), missed | 1116.8 (416.8) | 1695.3 (995.3) |
+| carry_monotonic | at least 0 | MHz | 2.488 (2.488), worst of 30 seeds |  |  |  |  |
+| carry_step | at most 8 | MHz | 6.115 (1.885), worst of 30 seeds |  |  |  |  |
+| tuning_bw | at least 20 | MHz | 43.9 (23.9) | 51.6 (31.6) | 44.9 (24.9) | 39.5 (19.5) | 41.8 (21.8) |
+| trim_hold | at least 0 | mV | -12.5 (-12.5), missed | 42.7 (42.7) | 42.7 (42.7) | no figure, missed | -58.9 (-58.9), missed |
 
-The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset (logic_bench and logic_reset, 0 against at most 0). The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. Its setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and its hold slack 0.275 and 0.116 ns. The three planted faults were caught in the same run. The thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed model_agree.
+Every transistor frequency of the `trim`, `codes` and `supply` benches comes from a settled window, the last two windows of eight periods of a run that agree within 0.2 %. The `codes` rows take the worse of the model's 64-code record and the transistors at codes 0 to 3, the four major carries and 60 to 63. The `supply` row takes the worst of code 0, the code that the procedure picks on the model, and code 63.
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The margins are small at four binding ends: code 0 at tt_1p20V_27C (3.2 MHz), code 63 at ss_1p08V_0C (1.7 MHz), the step at ff_1p08V_100C (0.14 MHz) and the lower-half gain at tt_1p20V_27C (9.5 MHz/V). The step at ff_1p08V_100C also moves by about 1 MHz with the length of the code window, because the lowest codes there are still settling at its end (design notes, design failures). The specification states the mismatch spread on the schematic, and there 30 fixed seeds read 2.89 to 2.91 %, under its 3 %, with a margin inside the estimate's own spread (mismatch table below); the row stays open in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it. The trim bench also prints the drift of the trimmed part from 0 to 100 C at each corner's process and supply: -0.598 MHz/K at tt_1p20V_27C (410.9 to 351.1 MHz at code 8), 0.016 MHz/K at ss_1p08V_0C, -0.295 MHz/K at ss_1p32V_0C and -0.807 MHz/K at ff_1p08V_100C. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The present bias still subtracts a headroom-tracking current from `isum`, and at the two new corners that shows. At ss_1p08V_100C the ring's ceiling is 0.36 MHz short and the gain at the picked code falls to 260 and 238 MHz/V. At ff_1p32V_0C the gain rises to 2278 and 1974 MHz/V and the step from code 0 to 1 to 9.61 MHz. At ff_1p08V_100C code 0 pushes 83.3 % and the picked code 54.7 %, and a part trimmed at 27 C cannot be trimmed there at all, while at tt and ff at 1.32 V it needs 0.913 and 0.959 V for 400 MHz at 100 C. With settled windows the lower-half gain at tt reads 1003.1 MHz/V, over its 1000. The design notes give the ring alone at the five corners, the gain product (6.29 against the 2.34 of the plan), the drift terms of each block, and a first cut on the schematic of the proportional divider that replaces the sink, which holds the frequency per summed microamp within 1.13 times and the pushing at fixed current within -14.3 to +5.5 % over the five corners. That redesign is not yet built into the core.
 
-The `osc` bench starts from the DC operating point with one ring node kicked; its frequency settles to within 0.2 % in about 16 to 22 ns. The start-up from a supply ramp is the `core` deck's (below).
+The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset. The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. The three planted faults were caught: the thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed monotonic at the carry from code 7 to 8.
+
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, where 30 fixed seeds read 2.89 to 2.91 %, under its 3 %, with a margin inside the estimate's own spread (mismatch table below), and the row stays open in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+
+The `osc` bench starts from the DC operating point with one ring node kicked. The start-up from a supply ramp is the `core` deck's (below).
 
 ![Frequency against control voltage at the picked code](doc/frequency_vs_control.png)
 
@@ -77,7 +92,7 @@ The `osc` bench starts from the DC operating point with one ring node kicked; it
 
 ### The drawn core
 
-`layout/talrin_core.py` draws the input stage with its DAC, the bias, the headroom sink and the ring from the schematic netlists, in 23 rows, 77.35 by 189.10 um (14,627 um2). The CI run's `signoff/talrin_core.toml` found no DRC error, matched it by LVS, and extracted 586 devices and resistors with 1,174 fF of wiring. Its row `function_core` (the extracted core from a supply ramp, driving the schematic buffer and the flop) reads a swing of 105.6 % at its lowest corner, against at least 90 %, and its planted fault (the thin-oxide input) was caught by LVS. `make rules` found every N+ area within 16.97 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation, in the same run. The DAC units lie in a grid about a common centroid with the reference diode interleaved and dummies at the ends, the mirror masters sit beside their starving devices, and the ring is folded into two rows.
+`layout/talrin_core.py` draws the input stage with its DAC, the bias, the headroom sink and the ring from the schematic netlists, in 23 rows, 77.35 by 189.10 um (14,627 um2). In the CI run above `signoff/talrin_core.toml` found no DRC error and matched it by LVS. Its row `function_core` (the extracted core from a supply ramp, driving the schematic buffer and the flop) reads a swing of 105.6 to 109.8 % over the five corners, against at least 90 %, and its planted fault (the thin-oxide input) was caught by LVS. The extraction held 586 devices and resistors with 1,174 fF of wiring in the CI run of commit 4ba25a5, and the drawing has not changed since. `make rules` found every N+ area within 16.97 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation, in the same run. The DAC units lie in a grid about a common centroid with the reference diode interleaved and dummies at the ends, the mirror masters sit beside their starving devices, and the ring is folded into two rows.
 
 ![Drawn core](doc/talrin_core_layout.png)
 
@@ -100,7 +115,7 @@ With every device's mismatch on, the schematics spread 2.89 %, under the specifi
 
 ### Crossings
 
-`make crossings` ran the `dc`, `mirror`, `ceiling` and `tune` benches at ff, 1.32 V (0 and 100 C), at ss, 1.08 V and 100 C, and at the resistor and capacitor corners crossed with the transistor corners, on 2026-12-25 on the committed cells. Its table is in the design notes. At ss, 1.08 V and 100 C the extracted ring's ceiling is 699.6 MHz, under 700, and the input stage's gain falls to 23.8 uA/V. At ff and 1.32 V code 32 runs at 589.7 MHz (0 C) and 430.0 MHz (100 C) with over 1000 MHz/V of gain there (rerun of 2026-12-26 on the present cells). Both stand in `signoff/pending`.
+ss at 1.08 V and 100 C and ff at 1.32 V and 0 C, where the earlier crossings found the ceiling 0.4 MHz short and the gain over 1000 MHz/V, are now corners, and the CI run above judges every row there. `make crossings` now runs ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners, with the `codes` and `trim` benches added to the shortest bench of each block. It has not been run in that form yet, and `signoff/pending` lists it. The design notes keep the earlier crossings' table.
 
 ## Using it
 
@@ -112,7 +127,8 @@ make test         # pytest, the core's own layout rules, signoff run on every co
 make layout       # draw the core: build/gds/talrin_core.gds and doc/talrin_core_layout.png
 make rules        # the kit's latch-up tie distance and wide-metal spacing on the drawn core
 make characterise # dc, mirror, ceiling, ring and spread at every corner, with their run times
-make crossings    # the shortest bench of each block at the supply, temperature and passive crossings
+make budget       # gain at 400 MHz and drift after trim at every corner, from the dc and spread benches
+make crossings    # the shortest bench of each block, the code ends and the trim search at the supply, temperature and passive crossings
 make logic        # the counter's self-checking testbench and reset test in Icarus
 make flow         # the counter logic through the stock OpenROAD flow, timed at the slow and fast corners
 make plots        # the datasheet's plots from the last sign-off run (RUN_NAME=... names the run)
@@ -130,27 +146,28 @@ make dac          # type out cells/talrin_dac.spice again from cells/gen_dac.py
 | `rtl/` | the divide-by-two flop and the frequency counter in SystemVerilog |
 | `flow/` | the OpenROAD flow script, its configuration and constraints for the counter logic |
 | `layout/` | the core's drawing script and the script that measures the kit's latch-up and wide-metal rules |
-| `talrin/` | waveform measurements, the decks' post-processor, the frequency model with its phase-noise estimate, the trim procedure and the model's counter, the command benches (trim, codes, ceiling, count, logic, flow), the mismatch and crossings runs and the run-time table |
+| `talrin/` | waveform measurements, the decks' post-processor, the frequency model with its phase-noise estimate, the trim procedure and the model's counter, the command benches (trim, codes, supply, ceiling, count, logic, flow), the mismatch, budget and crossings runs and the run-time table |
 | `signoff/` | the locked limits, the configurations, the crossings configuration and the open items |
 | `tests/` | pytest tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design notes, design review, the plot script and its plots, and the layout picture |
 
 ## Run table
 
-ngspice analysis seconds on one thread, from the CI run above (`make runtime`). The machine ran eight simulations at a time. The 64 codes run as four ngspice processes of 16 codes each, and the longest single process was the count window at ff_1p08V_100C, 590 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice: the flow took about a minute on two threads. The rows of the macro took 2,241 s of wall time in `signoff run` and its three faults another 855 s, most of it the trim bench rerun at four corners on the core drawn with the faulty DAC bit. The whole CI run took 54.1 minutes, over its 30-minute aim (`signoff/pending`).
+ngspice analysis seconds on one thread, from the CI run above (`make runtime`). The machine ran eight simulations at a time. Each code of the `codes` and `supply` benches and each point of the `trim` bench is its own ngspice process, and the longest single process was the count window at ff_1p32V_0C, 701 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice. The rows of the macro took 3,149 s of wall time in `signoff run` and its three faults another 1,994 s, most of it the `codes` bench rerun at five corners on the core drawn with the faulty DAC bit. The whole CI run took 88.2 minutes, over its 30-minute aim (`signoff/pending`).
 
-| Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p32V_0C | ff_1p08V_100C |
-|---|---|---|---|---|
-| `osc` | 66 | 64 | 65 | 67 |
-| `osc`, 30 mismatch samples | 1936 | | | |
-| `tune` | 104 | | | |
-| `codes`, four processes | 1415 | 1347 | 1369 | 1421 |
-| `carries`, 30 mismatch samples | 4810 | | | |
-| `count` | 580 | 555 | 581 | 590 |
-| `supply` | 97 | 99 | 96 | 103 |
-| `leak` (at 100 C and 1.32 V) | 1 | 1 | 1 | 1 |
-| `trim` | 403 | 383 | 382 | 385 |
-| `ceiling` | 53 | 54 | 58 | 53 |
-| `mirror` | under 1 | under 1 | under 1 | under 1 |
+| Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
+|---|---|---|---|---|---|
+| `osc` | 72 | 68 | 68 | 71 | 74 |
+| `osc`, 30 mismatch samples | 2168 |  |  |  |  |
+| `tune` | 116 |  |  |  |  |
+| `codes` | 587 | 675 | 647 | 724 | 739 |
+| `carries`, 30 mismatch samples | 4887 |  |  |  |  |
+| `count` | 635 | 616 | 596 | 641 | 701 |
+| `supply` | 560 | 491 | 618 | 826 | 578 |
+| `leak` (at 100 C and 1.32 V) | 1 | 1 | 1 | 1 | 1 |
+| `trim` | 924 | 1029 | 960 | 1194 | 2019 |
+| `ceiling` | 67 | 53 | 51 | 53 | 59 |
+| `mirror` | under 1 | under 1 | under 1 | under 1 | under 1 |
+| `tuning` | under 1 | under 1 | under 1 | under 1 | under 1 |
 
-The total is 17,138 s, against 14,861 s in the CI run of commit 4562718, before the count window, the model and the logic were added.
+The total is 23,570 s, against 17,138 s at four corners in the CI run of commit 4ba25a5. The code record from the model cut the `codes` bench from about 1,390 to about 670 s a corner, and the `supply` bench at three codes and the `trim` bench with settled points and the drift after trim added about 2,600 and 4,200 s over the five corners, counting the earlier benches at five corners. The mismatch samples of `carries` (4,887 s) and `osc` (2,168 s) and the count windows (3,189 s) are the largest items left.
