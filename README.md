@@ -115,7 +115,7 @@ With every device's mismatch on, the schematics spread 2.89 %, under the specifi
 
 ### Crossings
 
-ss at 1.08 V and 100 C and ff at 1.32 V and 0 C, where the earlier crossings found the ceiling 0.4 MHz short and the gain over 1000 MHz/V, are now corners, and the CI run above judges every row there. `make crossings` now runs ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners, with the `codes` and `trim` benches added to the shortest bench of each block. It has not been run in that form yet, and `signoff/pending` lists it. The design notes keep the earlier crossings' table.
+ss at 1.08 V and 100 C and ff at 1.32 V and 0 C, where the earlier crossings found the ceiling 0.4 MHz short and the gain over 1000 MHz/V, are now corners, and the CI run above judges every row there. `make crossings` now runs ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners, with the `codes` and `trim` benches added to the shortest bench of each block. Its run of 2026-12-26 finished six of its eight crossings: ss at 1.32 V and 0 C holds, while the passive corners crossed with the process move code 0 past 360 MHz (wcs at tt and ff), code 63 under 440 MHz (bcs at both ss corners), the gain past its limits (bcs at tt and at ss, 100 C) and the lock point after a 27 C trim out of the window (both tt passive corners). The design notes give its table and the earlier crossings', and `signoff/pending` lists what misses.
 
 ## Using it
 
