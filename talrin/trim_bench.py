@@ -7,14 +7,10 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from talrin import counter, measure, model, phase_noise, post, spice, trim
+from talrin import measure, model, phase_noise, post, spice, trim
 
 TARGET_MHZ = 400.0
 BITS = 6
-FIT_CODES = [0, 21, 42, 63]
-
-# window phase of the model's counter against the VCO; the procedure's tests sweep every phase
-PHASE = 0.5
 CENTRE = 0.85
 SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(11)]
 
@@ -302,14 +298,14 @@ class Bench:
 
         # ring curve from the extracted core, fastest code first to size the slower codes' runs
         fitted = {}
-        for code in reversed(FIT_CODES):
+        for code in reversed(model.FIT_CODES):
             fitted[code] = self.point(code, CENTRE, temperature, fit_hint(currents, fitted, code))[0]
-        measured = [fitted[code] for code in FIT_CODES]
-        ring = model.RingCurve.fit([currents.total(code, CENTRE) for code in FIT_CODES], measured)
+        measured = [fitted[code] for code in model.FIT_CODES]
+        ring = model.RingCurve.fit([currents.total(code, CENTRE) for code in model.FIT_CODES], measured)
         progress(f"ring curve{where}: f_max {ring.f_max:.1f} MHz, offset {ring.offset * 1e6:.3f} uA, "
                  f"knee {ring.knee * 1e6:.3f} uA")
         vco = model.Model(currents, ring)
-        residual = max(abs(vco.frequency(code) - value) / value * 100 for code, value in zip(FIT_CODES, measured))
+        residual = max(abs(error) for error in vco.residuals(dict(zip(model.FIT_CODES, measured))).values())
         return vco, residual
 
 
@@ -324,11 +320,6 @@ def fit_hint(currents, fitted, code):
         return fitted[nearest[0]] * current / currents.total(nearest[0], CENTRE)
     (i1, f1), (i2, f2) = [(currents.total(other, CENTRE), fitted[other]) for other in nearest]
     return f1 + (current - i1) * (f2 - f1) / (i2 - i1)
-
-
-def pick(vco):
-    """Code that the procedure picks through the model's counter."""
-    return trim.trim(counter.ModelCounter(lambda code: vco.frequency(code) * 1e6, PHASE)).code
 
 
 def main():
@@ -346,7 +337,7 @@ def main():
     try:
         # model at the corner's temperature, and the procedure on its counter
         vco, residual = bench.vco()
-        code = pick(vco)
+        code = model.pick(vco).code
         modelled = vco.frequency(code)
 
         # transistors at the picked code
@@ -363,7 +354,7 @@ def main():
         # compare the model with points that its fit never used
         held_out = []
         for control, measured in zip(SWEEP, sweep):
-            if code in FIT_CODES and control == CENTRE:
+            if code in model.FIT_CODES and control == CENTRE:
                 continue
             error = (vco.frequency(code, control) - measured) / measured * 100
             held_out.append(error)
@@ -380,7 +371,7 @@ def main():
                 code_trimmed, trimmed = code, frequency
             else:
                 vco_trim, _ = bench.vco(TRIM_TEMPERATURE)
-                code_trimmed = pick(vco_trim)
+                code_trimmed = model.pick(vco_trim).code
                 trimmed = bench.point(code_trimmed, CENTRE, TRIM_TEMPERATURE, vco_trim.frequency(code_trimmed))[0]
             progress(f"trimmed at {TRIM_TEMPERATURE:g} C: code {code_trimmed}, {trimmed:.2f} MHz at {CENTRE} V")
         except trim.TrimError as error:
