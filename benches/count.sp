@@ -16,10 +16,15 @@ VT4 trim4_source 0 0
 ET5 trim5_source 0 vdd 0 1
 
 * reference clock and start, each behind 1 kOhm with 100 ps edges
-VREFCLK ref_source 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
+* talrin.count_bench sets the reference's edges and the run's length in place of the next three lines. Only
+* the 16 periods of the window run at 25 MHz. The sequence before the window and the hold after it run at
+* 50 MHz, so that the window opens soon after the ring has settled and the count is read soon after it closes.
+VREFCLK ref_source 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
+.param stop=100n
+.csparam stop={stop}
 RREFCLK ref_source ref_clk 1k
 CREFCLK ref_clk 0 5f
-VSTART start_source 0 pwl(0 0 15n 0 15.1n {vdd})
+VSTART start_source 0 pwl(0 0 6n 0 6.1n {vdd})
 RSTART start_source start 1k
 CSTART start 0 5f
 
@@ -39,7 +44,7 @@ AREAD [c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] [c8 c7 c6 c5 c4 c3 c
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ref_clk) v(start) v(done) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 20p 1040n
+tran 20p $&stop
 wrdata count.txt v(clk) v(ref_clk) v(start) v(done) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 rusage time
 .endc

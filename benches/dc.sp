@@ -1,17 +1,16 @@
-* Talrin input stage, DAC and tracking sink at DC
+* Talrin input stage and DAC at DC
 
 .include $ROOT/cells/talrin_vi.spice
 .include $ROOT/cells/talrin_dac.spice
-.include $ROOT/cells/talrin_track.spice
 
 .csparam supply={vdd}
 
 * each output held near the NMOS master's gate voltage
 VDD vdd 0 {vdd}
 VCTRL vctrl 0 0.85
-XVI vdd 0 vctrl isum_vi talrin_vi
-VVI isum_vi 0 0.55
 IREF iref 0 8u
+XVI vdd 0 vctrl iref isum_vi talrin_vi
+VVI isum_vi 0 0.55
 XDAC vdd 0 iref isum_dac trim0 trim1 trim2 trim3 trim4 trim5 talrin_dac
 VDAC isum_dac 0 0.55
 VT0 trim0 0 0
@@ -20,8 +19,6 @@ VT2 trim2 0 0
 VT3 trim3 0 0
 VT4 trim4 0 0
 VT5 trim5 0 0
-XTRACK vdd 0 isum_track talrin_track
-VTRACK isum_track 0 0.55
 
 .control
 
@@ -30,7 +27,6 @@ let dac_0_ua = 0
 let dac_31_ua = 0
 let dac_32_ua = 0
 let dac_63_ua = 0
-let track_ua = 0
 
 * sweep the control voltage
 dc vctrl 0.80 0.90 0.05
@@ -49,7 +45,6 @@ echo vi_gm_high_ua_per_v = $&vi_gm_high_ua_per_v
 * code 0, then the carry from 31 to 32, then code 63
 op
 let dac_0_ua = i(vdac)*1e6
-let track_ua = -i(vtrack)*1e6
 alter vt0 dc = $&supply
 alter vt1 dc = $&supply
 alter vt2 dc = $&supply
@@ -78,7 +73,6 @@ echo dac_0_ua = $&dac_0_ua
 echo dac_63_ua = $&dac_63_ua
 echo dac_unit_ua = $&dac_unit_ua
 echo dac_carry_units = $&dac_carry_units
-echo track_ua = $&track_ua
 rusage time
 .endc
 .end

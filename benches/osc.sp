@@ -24,7 +24,9 @@ ET5 trim5_source 0 vdd 0 1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
-tran 20p 120n
+* The settled window ended by 65 ns at all five corners and by 49 ns at tt_1p20V_27C, where the
+* mismatch samples run, so 90 ns leaves room for a slow seed.
+tran 20p 90n
 wrdata osc.txt v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
 echo vdd = $&supply > osc.params
 echo ramp_end = 0 >> osc.params

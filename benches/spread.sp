@@ -1,15 +1,22 @@
-* Talrin ring alone at the summed current for 400 MHz
+* Talrin ring and divider at the summed current for 400 MHz
 
 .csparam supply={vdd}
 .include $ROOT/cells/talrin_bias.spice
+.include $ROOT/cells/talrin_divide.spice
+.include $ROOT/cells/talrin_dac.spice
 .include $ROOT/cells/talrin_ring.spice
 .include $ROOT/cells/talrin_stage.spice
 .include $ROOT/cells/talrin_buffer.spice
 
-* summed current from an ideal bench source straight into the bias, with no tracking sink;
-* the buffer and flop as load
+* summed current from an ideal bench source into the divider and the bias, with the buffer and
+* flop as load; the DAC at code 0 sets the reference line that gates the divider, and its own output
+* is held apart
 VDD vdd 0 {vdd}
 ISUM vdd isum 10u
+IREF iref 0 8u
+XDAC vdd 0 iref dac_out 0 0 0 0 0 0 talrin_dac
+VDAC dac_out 0 0.5
+XDIVIDE vdd 0 iref isum talrin_divide
 XBIAS vdd 0 isum vbn vbp talrin_bias
 XRING vdd 0 vbn vbp ring_out talrin_ring
 XBUF vdd 0 ring_out clk talrin_buffer
@@ -37,8 +44,8 @@ let f_1p08_mhz = 0
 let f_1p20_mhz = 0
 let f_1p32_mhz = 0
 
-* step the summed current down from 30 uA until the ring falls below 400 MHz
-let current = 30
+* step the summed current down from 40 uA until the ring falls below 400 MHz
+let current = 40
 * a failed meas leaves a vector as it was, so each starts from a value that marks the failure
 while found = 0
   alter isum dc = $&current*1e-6

@@ -2,7 +2,7 @@
 
 .include $ROOT/cells/talrin_vi.spice
 .include $ROOT/cells/talrin_dac.spice
-.include $ROOT/cells/talrin_track.spice
+.include $ROOT/cells/talrin_divide.spice
 .include $ROOT/cells/talrin_bias.spice
 .include $ROOT/cells/talrin_stage.spice
 
@@ -25,9 +25,9 @@ VT5 trim5 0 {vdd}
 VCTRL vctrl 0 dc 0.85 ac 1
 
 * summing node, and the current into the bias block through its own sense source
-XVI vdd 0 vctrl isum talrin_vi
+XVI vdd 0 vctrl iref isum talrin_vi
 XDAC vdd 0 iref isum trim0 trim1 trim2 trim3 trim4 trim5 talrin_dac
-XTRACK vdd 0 isum talrin_track
+XDIVIDE vdd 0 iref isum talrin_divide
 VMASTER isum isum_master 0
 XBIAS vdd 0 isum_master vbn vbp talrin_bias
 

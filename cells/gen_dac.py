@@ -2,8 +2,8 @@
 """Types out talrin_dac.spice, the regular unit array of the trim DAC."""
 from pathlib import Path
 
-REFERENCE_UNITS = 37
-BASE_UNITS = 43
+REFERENCE_UNITS = 30
+BASE_UNITS = 20
 BITS = 6
 UNIT = "w=0.6u l=3u as={jarea(0.6u)} ad={jarea(0.6u)} ps={jperim(0.6u)} pd={jperim(0.6u)}"
 SWITCH_UNITS = 8
@@ -28,8 +28,8 @@ def lines():
     yield ""
     yield f"* reference diode, {REFERENCE_UNITS} units: the bench sinks iref, so one unit carries iref/{REFERENCE_UNITS}"
     yield "* each unit 1.8 um2, about 2.1 % current sigma from the kit's mismatch, 0.17 unit at the"
-    yield "* 31-to-32 carry; 0.216 uA a unit holds the step under 8 MHz at the fast corner's lowest codes,"
-    yield "* where the ring gains most per microamp"
+    yield "* 31-to-32 carry; 0.267 uA a unit spans the summed current that the corners need for 400 MHz"
+    yield "* with the steps near 7 MHz, since the divider passes about half of it at the fast corners"
     for index in range(REFERENCE_UNITS):
         yield f"XMR{index} iref iref vdd vdd sg13_lv_pmos {UNIT}"
     yield ""

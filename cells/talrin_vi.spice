@@ -2,21 +2,33 @@
 
 .include talrin_rules.spice
 
-.subckt talrin_vi vdd vss vctrl isum
+.subckt talrin_vi vdd vss vctrl iref isum
 
-* thick-oxide input, the only HV device; W/L of 120 keeps it in weak inversion over 0.8 to 0.9 V,
-* so its own 1/gm adds little to the degeneration at the cold corner
-XMI drain vctrl source vss sg13_hv_nmos w=120u l=2u ng=12 as={jfarea(10u,7)} ad={jfarea(10u,6)} ps={jfperim(10u,7)} pd={jfperim(10u,6)}
+* reference, 24 fingers of the DAC's unit through rppd; the resistor is the same kind as the
+* degeneration, so their corner moves the current at 0.85 V less than either alone would
+XMV vref iref vdd vdd sg13_lv_pmos w=14.4u l=3u ng=24 as={jfarea(0.6u,13)} ad={jfarea(0.6u,12)} ps={jfperim(0.6u,13)} pd={jfperim(0.6u,12)}
+XRV vref vss vss rppd w=0.5u l=200u
 
-* degeneration, 10.9 kOhm of rsil in series with a triode LV NMOS of about 31 kOhm; the
-* NMOS's resistance falls at the slow, cold corner, where the ring gains least per microamp,
-* and rises at the fast, hot one; the rsil share keeps the gain at 1.32 V near that at 1.08 V.
-* 790 um in place of 870 um lifts the gain about 3.7 %, so the upper half of the window at
-* ss 1.08 V 0 C holds 350 MHz/V at code 41 as well as at code 40
-XRS source middle vss rsil w=0.5u l=790u
-XMR middle vdd vss vss sg13_lv_nmos w=1u l=6.6u as={jarea(1u)} ad={jarea(1u)} ps={jperim(1u)} pd={jperim(1u)}
+* reference filter, 400 um2 of thin-oxide gate, so the copies' and the resistor's noise on vref
+* falls off below 1 MHz, the offset where the phase noise is judged
+XCV vss vref vss vss sg13_lv_nmos w=40u l=10u ng=4 as={jfarea(10u,3)} ad={jfarea(10u,2)} ps={jfperim(10u,3)} pd={jfperim(10u,2)}
 
-* PMOS diode of one 2/1 um finger and mirror of two, so the input branch carries half the output
+* tail, 24 fingers of the DAC's unit into an NMOS diode and two equal sinks, one a side
+XMT tail iref vdd vdd sg13_lv_pmos w=14.4u l=3u ng=24 as={jfarea(0.6u,13)} ad={jfarea(0.6u,12)} ps={jfperim(0.6u,13)} pd={jfperim(0.6u,12)}
+XMSD tail tail vss vss sg13_lv_nmos w=2u l=2u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
+XMS1 s1 tail vss vss sg13_lv_nmos w=2u l=2u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
+XMS2 s2 tail vss vss sg13_lv_nmos w=2u l=2u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
+
+* Pair of the thick-oxide control input and a thin-oxide twin on the reference; only the control
+* input may be thick oxide. Both thresholds fall with temperature, so the twin takes up part of the
+* HV device's fall of about 80 mV from 27 to 100 C, which would otherwise move the lock point after trim.
+XMI1 drain vctrl s1 vss sg13_hv_nmos w=120u l=2u ng=12 as={jfarea(10u,7)} ad={jfarea(10u,6)} ps={jfperim(10u,7)} pd={jfperim(10u,6)}
+XMI2 vdd vref s2 vss sg13_lv_nmos w=4u l=2u as={jarea(4u)} ad={jarea(4u)} ps={jperim(4u)} pd={jperim(4u)}
+
+* degeneration between the sources, about 23 kOhm of rppd
+XRD s1 s2 vss rppd w=0.5u l=44u
+
+* PMOS diode of one 2/1 um finger and mirror of two, so isum gets twice the input side's current
 XMPD drain drain vdd vdd sg13_lv_pmos w=2u l=1u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
 XMPM isum drain vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as={jfarea(2u,2)} ad={jfarea(2u,1)} ps={jfperim(2u,2)} pd={jfperim(2u,1)}
 .ends talrin_vi

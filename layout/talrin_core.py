@@ -525,7 +525,7 @@ ROLE_PATTERNS = [
     ("talrin_bias", r"XMPD\w*", "bias_diode_p"),
     ("talrin_bias", r"XR\w*", "bias_resistor"),
     ("talrin_vi", r"XMI\w*", "vi_input"),
-    ("talrin_vi", r"XRS\w*", "vi_resistor"),
+    ("talrin_vi", r"XR\w*", "vi_resistor"),
     ("talrin_vi", r"XMPD\w*", "vi_diode"),
     ("talrin_vi", r"XMPM\w*", "vi_mirror"),
     ("talrin_dac", r"XMR\d+", "dac_reference"),

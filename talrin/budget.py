@@ -24,7 +24,7 @@ CORNERS = (
 
 NEEDED = {
     "dc": ("vi_0p80_ua", "vi_0p85_ua", "vi_0p90_ua", "vi_gm_low_ua_per_v", "vi_gm_high_ua_per_v",
-           "dac_0_ua", "dac_63_ua", "dac_unit_ua", "track_ua"),
+           "dac_0_ua", "dac_63_ua", "dac_unit_ua"),
     "spread": ("i400_ua", "slope_mhz_per_ua", "elasticity"),
 }
 
@@ -318,31 +318,28 @@ def dac_line(dc, code):
     return dc["dac_0_ua"] + code * dc["dac_unit_ua"]
 
 
-def drift(figures, sink=True, curves=None):
+def drift(figures, curves=None):
     """Lock voltage at every temperature of a part trimmed at 27 C, with its shift from 0.85 V split
-    into the terms of the input stage, the DAC, the sink and the ring (mV). figures maps a temperature
+    into the terms of the input stage, the DAC and the ring with its divider (mV). figures maps a temperature
     to its {"dc": ..., "spread": ...}, and curves, where given, a temperature to its wide sweep."""
     trim = figures[TRIM_TEMP]
     centre = WINDOW[1]
-    sink_trim = trim["dc"]["track_ua"] if sink else 0.0
     stage_trim = Stage(trim["dc"]).current(centre)
-    dac_trim = trim["spread"]["i400_ua"] - stage_trim + sink_trim
+    dac_trim = trim["spread"]["i400_ua"] - stage_trim
     code = (dac_trim - trim["dc"]["dac_0_ua"]) / trim["dc"]["dac_unit_ua"]
 
     results = {}
     for temperature, here in figures.items():
         stage = Stage(here["dc"])
         dac = dac_trim * dac_line(here["dc"], 32) / dac_line(trim["dc"], 32)
-        sink_here = here["dc"]["track_ua"] if sink else 0.0
         ring = here["spread"]["i400_ua"]
-        needed = ring - dac + sink_here
+        needed = ring - dac
         volts, outside = stage.voltage(needed)
 
         # currents that the input stage must make up, each against its trimmed value
         shares = {
             "stage": -(stage.current(centre) - stage_trim),
             "dac": -(dac - dac_trim),
-            "sink": sink_here - sink_trim,
             "ring": ring - trim["spread"]["i400_ua"],
         }
         total = sum(shares.values())
@@ -445,12 +442,12 @@ def gain_table(chosen):
     return text, summary
 
 
-def drift_table(chosen, sink):
+def drift_table(chosen):
     out, results = [], {}
     for corner, group, own in CORNERS:
         figures = {temperature: chosen[(group, temperature)].figures for temperature in TEMPERATURES}
         curves = {temperature: chosen[(group, temperature)].curve for temperature in TEMPERATURES}
-        result = drift(figures, sink, curves)
+        result = drift(figures, curves)
         results[corner] = result
         for temperature in (0, 100):
             here = result["temperatures"][temperature]
@@ -461,39 +458,33 @@ def drift_table(chosen, sink):
             note = "extrapolated beyond 0.80 to 0.90 V" if here["outside"] else "interpolated"
             if result["dac_trim_ua"] < 0:
                 note += "; negative DAC current, not realisable"
-            code = f"{result['code']:.1f}" if sink else "resized"
+            code = f"{result['code']:.1f}"
             out.append([corner, code, f"{result['dac_trim_ua']:.2f}", temperature,
                         f"{here['volts']:.4f}", note, f"{here['wide_volts']:.4f}", f"{here['shift_mv']:+.1f}",
-                        f"{terms['stage']:+.1f}", f"{terms['dac']:+.1f}", f"{terms['sink']:+.1f}",
+                        f"{terms['stage']:+.1f}", f"{terms['dac']:+.1f}",
                         f"{terms['ring']:+.1f}", f"{hold_mv(here['volts']):+.1f}", runs])
     headers = ["Corner", "code", "DAC at 27 C (uA)", "T (C)", "vctrl (V)", "vctrl from", "wide sweep (V)", "shift (mV)",
-               "stage (mV)", "DAC (mV)", "sink (mV)", "ring (mV)", "to window end (mV)", "runs"]
+               "stage (mV)", "DAC (mV)", "ring (mV)", "to window end (mV)", "runs"]
     return simple_table(headers, out), results
 
 
 GAIN_CAPTION = (
-    "Gain at 400 MHz. The ring's slope at 400 MHz is from the spread bench (the ring alone, fed by an ideal "
-    "summed current with no sink), and the input stage's m gm in each half-window from the dc bench. Every "
-    "corner runs at its own temperature. The gain is the slope times m gm, and m gm/I takes I as i400. The "
-    "product of spreads is the largest gain over the smallest, over every corner and half, against 900/385.")
+    "Gain at 400 MHz. The slope at 400 MHz is from the spread bench (the ring with its bias and the "
+    "proportional divider, fed by an ideal summed current), and the input stage's m gm in each half-window "
+    "from the dc bench. Every corner runs at its own temperature. The gain is the slope times m gm, and "
+    "m gm/I takes I as the summed current for 400 MHz. The product of spreads is the largest gain over the "
+    "smallest, over every corner and half, against 900/385.")
 
 DRIFT_CAPTION = (
-    "Drift after trim, with the tracking sink. The part is trimmed at 27 C at the corner's process and supply "
-    "to the DAC current, continuous in code, that gives i400 with the input stage at 0.85 V less the sink. At 0 "
+    "Drift after trim. The part is trimmed at 27 C at the corner's process and supply to the DAC current, "
+    "continuous in code, that gives the summed current for 400 MHz with the input stage at 0.85 V. At 0 "
     "and 100 C the DAC current follows its code-32 current, which the dc bench does not print, so it is taken "
     "on the straight line through codes 0 and 63. The control voltage comes from the input stage's points at "
     "0.80, 0.85 and 0.90 V, straight between them and carried on with the end half's gm beyond them. The wide "
     "sweep column reads the same current from a 0.60 to 1.10 V sweep on a copy of the dc run's own deck. Each "
     "term is the current that the input stage must make up for one block's change from 27 C, divided by the "
-    "stage's secant gm between 0.85 V and the lock point, so the four terms add up to the shift. ss_1p08V_0C "
+    "stage's secant gm between 0.85 V and the lock point, so the three terms add up to the shift. ss_1p08V_0C "
     "and ss_1p08V_100C share a process and supply, so their rows are the same.")
-
-NO_SINK_CAPTION = (
-    "Drift after trim with no sink, an estimate from the same runs. The sink is left out and the DAC resized "
-    "so that the DAC and the input stage at 0.85 V give i400 at 27 C, with the DAC's temperature ratio taken "
-    "from code 32. A negative DAC current means that the input stage alone gives more than i400 at 0.85 V, so "
-    "such a design also needs a smaller input stage. Its gm would then scale the DAC's and the ring's terms in "
-    "mV by the inverse of its size, while its own term stays.")
 
 
 def main(argv=None):
@@ -524,12 +515,10 @@ def main(argv=None):
         return 1
 
     gain, summary = gain_table(chosen)
-    with_sink, with_results = drift_table(chosen, sink=True)
-    without_sink, without_results = drift_table(chosen, sink=False)
+    drift_text, results = drift_table(chosen)
     text = "\n\n".join([
         GAIN_CAPTION, gain,
-        DRIFT_CAPTION, with_sink,
-        NO_SINK_CAPTION, without_sink,
+        DRIFT_CAPTION, drift_text,
         "Run folders. A run of the earlier folder was read, never run again.", runs_table(chosen),
     ]) + "\n"
     (out / "budget.rst").write_text(text)
@@ -538,9 +527,8 @@ def main(argv=None):
     # sum up the two budgets
     progress(f"gain product {summary['product']:.3f} against {summary['limit']:.3f}, "
              f"{' '.join(summary['highest'])} over {' '.join(summary['lowest'])}")
-    for name, results in (("with sink", with_results), ("no sink", without_results)):
-        for line in worst_drift(results):
-            progress(f"drift {name}: {line}")
+    for line in worst_drift(results):
+        progress(f"drift: {line}")
     return 0
 
 

@@ -57,8 +57,9 @@ class Points:
         clock.rename(self.folder / f"{name}.txt")
         return measure.read_wave(self.folder / f"{name}.txt")
 
-    def frequency(self, code, level=None, control=model.CENTRE):
-        """Settled frequency in MHz; a point still moving after the longest run fails."""
+    def frequency(self, code, level=None, control=model.CENTRE, start=None):
+        """Settled frequency in MHz; a point still moving after the longest run fails. A point starts at
+        the first length of at least start ns, when given, or else where the last point settled."""
         level = self.supply if level is None else level
         key = (code, round(level, 3), round(control, 3))
         if key in self.results:
@@ -67,6 +68,9 @@ class Points:
         base = f"code{code:02d}_{round(level * 1000)}mv_{round(control * 1000)}mv"
         where = f"code {code:2d} at {level:.2f} V, {control:.2f} V"
         index = self.first.get(key[1], 0)
+        if start is not None:
+            index = next((position for position, stop in enumerate(self.stops) if stop >= start),
+                         len(self.stops) - 1)
         runs = 0
         while True:
             stop = self.stops[index]
@@ -112,12 +116,12 @@ class Points:
         return later[0] if later else len(self.stops) - 1
 
 
-def write_record(path, vco, measured):
+def write_record(path, vco, measured, codes=range(model.CODES)):
     lines = ["code current_ua model_mhz transistors_mhz"]
-    for code, frequency in enumerate(vco.record()):
+    for code in codes:
         current = vco.currents.total(code, model.CENTRE) * 1e6
         transistors = f"{measured[code]:.4f}" if code in measured else "-"
-        lines.append(f"{code} {current:.5f} {frequency:.4f} {transistors}")
+        lines.append(f"{code} {current:.5f} {vco.frequency(code):.4f} {transistors}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -131,7 +135,7 @@ def main():
     try:
         # model from the DC runs and the transistor codes, each code in a settled window
         codes = sorted(post.TRANSISTOR_CODES, reverse=True)
-        progress("DC runs of the input stage, DAC, sink and bias at every code; transistors at "
+        progress("DC runs of the input stage, DAC, divider and bias at every code; transistors at "
                  f"codes {', '.join(map(str, codes))}")
         vco, measured = model.build(folder, header, netlist, supply, points.frequency, codes)
         ring = vco.ring
@@ -153,10 +157,7 @@ def main():
         progress(f"{figure.row}: {figure.name} {figure.value:.3f} MHz from the {figure.source} "
                  f"(model {figure.model:.3f} at {figure.model_where}, transistors {figure.transistors:.3f} "
                  f"at {figure.transistors_where})")
-    try:
-        progress(f"ngspice analysis time: {runtime.run_seconds(folder):.0f} s")
-    except runtime.RunTimeMissing as error:
-        progress(str(error))
+    runtime.report_seconds(folder, progress)
 
     for figure in figures:
         print(f"{figure.name} = {figure.value:.6g}")

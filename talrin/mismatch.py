@@ -48,12 +48,12 @@ KIT_DEVICES = {
 ALL = "*"
 GROUPS = {
     "dac": ("reference diode, DAC units and switches", {"talrin_dac": ALL}),
-    "input": ("HV input, rsil, triode NMOS, PMOS mirror", {"talrin_vi": ALL}),
+    "input": ("HV pair, rppd, reference and tail copies, PMOS mirror", {"talrin_vi": ALL}),
     "nmos": ("NMOS master against starving NMOS", {"talrin_bias": {"xmnm", "xrg"}, "talrin_stage": {"xmns"}}),
     "pmos": ("NMOS copy and PMOS diode against starving PMOS",
              {"talrin_bias": {"xmnc", "xmpd"}, "talrin_stage": {"xmps"}}),
     "ring": ("ring switching pairs and buffer", {"talrin_stage": {"xmp", "xmn"}, "talrin_buffer": ALL}),
-    "track": ("tracking sink", {"talrin_track": ALL}),
+    "divide": ("proportional divider", {"talrin_divide": ALL}),
     "flop": ("divide-by-two flop", {FLOP: ALL}),
 }
 ROLES = {
@@ -62,7 +62,7 @@ ROLES = {
 }
 
 # planned share of the 3 % row, in percent of the frequency
-BUDGET_PCT = {"dac": 0.8, "input": 0.8, "nmos": 1.5, "pmos": 1.0, "ring": 0.8, "all": 2.2}
+BUDGET_PCT = {"dac": 0.8, "input": 0.8, "nmos": 1.2, "pmos": 0.8, "ring": 0.8, "all": 2.2}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
@@ -95,14 +95,14 @@ let nmos_gm = @n.xdut.xcore.xbias.xmnm.nsg13_lv_nmos[gm]
 let pmos_ids = abs(@n.xdut.xcore.xbias.xmpd.nsg13_lv_pmos[ids])
 let pmos_gm = @n.xdut.xcore.xbias.xmpd.nsg13_lv_pmos[gm]
 let input_ids = abs(@n.xdut.xcore.xvi.xmpm.nsg13_lv_pmos[ids])
-let track_ids = abs(@n.xdut.xcore.xtrack.xmnx.nsg13_lv_nmos[ids])
+let steer_ids = abs(@n.xdut.xcore.xdivide.xmd.nsg13_lv_nmos[ids])
 echo nmos_ids = $&nmos_ids > bias.params
 echo nmos_gm = $&nmos_gm >> bias.params
 echo pmos_ids = $&pmos_ids >> bias.params
 echo pmos_gm = $&pmos_gm >> bias.params
 echo input_ids = $&input_ids >> bias.params
-echo track_ids = $&track_ids >> bias.params"""
-BIAS_NAMES = ("nmos_ids", "nmos_gm", "pmos_ids", "pmos_gm", "input_ids", "track_ids")
+echo steer_ids = $&steer_ids >> bias.params"""
+BIAS_NAMES = ("nmos_ids", "nmos_gm", "pmos_ids", "pmos_gm", "input_ids", "steer_ids")
 
 
 class NetlistError(ValueError):
@@ -443,10 +443,10 @@ def main(argv=None):
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    dac = bias["nmos_ids"] + bias["track_ids"] - bias["input_ids"]
+    dac = bias["nmos_ids"] + bias["steer_ids"] - bias["input_ids"]
     progress(f"nominal {frequencies[nominal] / 1e6:.3f} MHz; master {bias['nmos_ids'] * 1e6:.2f} uA from "
-             f"input {bias['input_ids'] * 1e6:.2f} uA and DAC {dac * 1e6:.2f} uA less tracking sink "
-             f"{bias['track_ids'] * 1e6:.2f} uA; PMOS diode {bias['pmos_ids'] * 1e6:.2f} uA")
+             f"input {bias['input_ids'] * 1e6:.2f} uA and DAC {dac * 1e6:.2f} uA less the divider's share "
+             f"{bias['steer_ids'] * 1e6:.2f} uA; PMOS diode {bias['pmos_ids'] * 1e6:.2f} uA")
 
     # list the current probes and the samples
     probes = {

@@ -1,10 +1,11 @@
 """Talrin frequency model."""
 
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import OptimizeWarning, curve_fit
 
 from talrin import counter, spice, trim
 
@@ -17,18 +18,19 @@ FIT_CODES = (0, 21, 42, 63)
 # window phase of the model's counter against the VCO; the procedure's tests sweep every phase
 PHASE = 0.5
 
-# f = F(I), with I = I_dac(code) + I_vi(vctrl) - I_sink(code), the current into the NMOS master
+# f = F(I), with I = I_dac(code) + I_vi(vctrl) - I_steered(code), the current into the NMOS master, where
+# I_steered is what the divider takes from isum past the master
 DC_BODY = """
 VDD vdd 0 {vdd}
 VCTRL vctrl 0 {centre}
 IREF iref 0 8u
 {trims}
-Xvi vdd 0 vctrl vi_out talrin_vi
+Xvi vdd 0 vctrl iref vi_out talrin_vi
 Vvi vi_out isum 0
 Xdac vdd 0 iref dac_out trim0 trim1 trim2 trim3 trim4 trim5 talrin_dac
 Vdac dac_out isum 0
-Xtrack vdd 0 sink talrin_track
-Vsink isum sink 0
+Xdivide vdd 0 iref steered talrin_divide
+Vsteer isum steered 0
 Xbias vdd 0 isum vbn vbp talrin_bias
 .control
 {steps}
@@ -49,20 +51,20 @@ def block_deck(body, header, netlist):
     return "\n".join(["* Talrin block currents", Path(header).read_text(), Path(netlist).read_text(), body, ".end"]) + "\n"
 
 
-def dc_steps(supply):
-    """Control lines: every code at the centre voltage, then the control sweep at code 32."""
+def dc_steps(supply, codes=range(CODES), controls=CONTROL_SWEEP):
+    """Control lines: the codes at the centre voltage, then the control sweep at code 32."""
     lines = []
-    for code in range(CODES):
+    for code in codes:
         for bit in range(BITS):
             lines.append(f"alter vt{bit} dc = {supply if code >> bit & 1 else 0}")
         lines.append("op")
-        lines.append(f'echo "code {code} $&i(vdac) $&i(vvi) $&i(vsink) $&i(vdd)"')
+        lines.append(f'echo "code {code} $&i(vdac) $&i(vvi) $&i(vsteer) $&i(vdd)"')
     for bit in range(BITS):
         lines.append(f"alter vt{bit} dc = {supply if 32 >> bit & 1 else 0}")
-    for control in CONTROL_SWEEP:
+    for control in controls:
         lines.append(f"alter vctrl dc = {control}")
         lines.append("op")
-        lines.append(f'echo "control {control} $&i(vdac) $&i(vvi) $&i(vsink) $&i(vdd)"')
+        lines.append(f'echo "control {control} $&i(vdac) $&i(vvi) $&i(vsteer) $&i(vdd)"')
     return "\n".join(lines)
 
 
@@ -70,7 +72,7 @@ def dc_steps(supply):
 class Currents:
     """Block currents in amperes from the DC runs of the schematic blocks."""
     dac: np.ndarray
-    sink: np.ndarray
+    steered: np.ndarray
     supply: np.ndarray
     control: np.ndarray
     vi: np.ndarray
@@ -83,12 +85,17 @@ class Currents:
     def total(self, code, control):
         if not 0 <= code < CODES:
             raise ModelError(f"code {code} lies outside 0 to {CODES - 1}")
-        return float(self.dac[code] + self.vi_at(control) - self.sink[code])
+        total = float(self.dac[code] + self.vi_at(control) - self.steered[code])
+        if not np.isfinite(total):
+            raise ModelError(f"code {code} was not run at DC")
+        return total
 
 
-def read_currents(log_text):
-    """Currents from the echo lines of the DC run; every code and control point must be there."""
-    codes, controls = {}, {}
+def read_currents(log_text, codes=range(CODES), controls=CONTROL_SWEEP):
+    """Currents from the echo lines of the DC run; every code and control point asked for must be there.
+    Codes that were not run hold NaN."""
+    wanted = [float(code) for code in codes]
+    found, swept = {}, {}
     for line in log_text.splitlines():
         fields = line.split()
         if len(fields) != 6 or fields[0] not in ("code", "control"):
@@ -100,22 +107,25 @@ def read_currents(log_text):
             raise ModelError(f"garbled current line: {line!r}") from error
         if not all(np.isfinite(values)):
             raise ModelError(f"current line not finite: {line!r}")
-        (codes if fields[0] == "code" else controls)[key] = values
-    if sorted(codes) != list(range(CODES)):
-        raise ModelError(f"the DC run gave {len(codes)} of {CODES} codes")
-    if sorted(controls) != CONTROL_SWEEP:
-        raise ModelError(f"the DC run gave {len(controls)} of {len(CONTROL_SWEEP)} control points")
-    by_code = np.array([codes[code] for code in range(CODES)])
-    by_control = np.array([controls[control] for control in CONTROL_SWEEP])
+        (found if fields[0] == "code" else swept)[key] = values
+    if sorted(found) != sorted(wanted):
+        raise ModelError(f"the DC run gave {len(found)} of {len(wanted)} codes")
+    if sorted(swept) != sorted(controls):
+        raise ModelError(f"the DC run gave {len(swept)} of {len(controls)} control points")
+    by_code = np.full((CODES, 4), np.nan)
+    for code, values in found.items():
+        by_code[int(code)] = values
+    by_control = np.array([swept[control] for control in sorted(controls)])
     # the supply source's current flows into its positive node, so the blocks draw its negative
-    return Currents(dac=by_code[:, 0], sink=by_code[:, 2], supply=-by_code[:, 3], control=np.array(CONTROL_SWEEP),
+    return Currents(dac=by_code[:, 0], steered=by_code[:, 2], supply=-by_code[:, 3], control=np.array(sorted(controls)),
                     vi=by_control[:, 1])
 
 
-def block_currents(folder, header, netlist, supply):
-    body = DC_BODY.format(vdd="{vdd}", centre=CENTRE, trims=trim_sources(0, supply), steps=dc_steps(supply))
+def block_currents(folder, header, netlist, supply, codes=range(CODES), controls=CONTROL_SWEEP):
+    steps = dc_steps(supply, codes, controls)
+    body = DC_BODY.format(vdd="{vdd}", centre=CENTRE, trims=trim_sources(0, supply), steps=steps)
     log = spice.run(block_deck(body, header, netlist), folder, "blocks")
-    return read_currents(log.read_text())
+    return read_currents(log.read_text(), codes, controls)
 
 
 def ring_law(current, f_max, offset, knee):
@@ -131,11 +141,14 @@ class RingCurve:
     knee: float
 
     @classmethod
-    def fit(cls, currents, frequencies):
+    def fit(cls, currents, frequencies, least=4):
+        """Least-squares fit; three points, the law's own count, give an exact fit with no residual."""
         currents = np.asarray(currents, float)
         frequencies = np.asarray(frequencies, float)
-        if currents.size < 4 or currents.size != frequencies.size:
-            raise ModelError("the ring curve needs at least four points of current and frequency")
+        if least < 3:
+            raise ModelError("the ring curve has three parameters, so it needs at least three points")
+        if currents.size < least or currents.size != frequencies.size:
+            raise ModelError(f"the ring curve needs at least {least} points of current and frequency")
         if np.any(np.diff(currents) <= 0):
             raise ModelError("the fitting currents must rise")
 
@@ -144,7 +157,10 @@ class RingCurve:
         offset = currents[0] - frequencies[0] / slope
         start = (4 * frequencies[-1], offset, 4 * frequencies[-1] / slope)
         try:
-            values, _ = curve_fit(ring_law, currents, frequencies, p0=start, maxfev=20000)
+            # an exact fit has no covariance, which scipy warns of
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", OptimizeWarning)
+                values, _ = curve_fit(ring_law, currents, frequencies, p0=start, maxfev=20000)
         except RuntimeError as error:
             raise ModelError(f"the ring curve did not fit: {error}") from error
         curve = cls(*map(float, values))
@@ -181,10 +197,10 @@ class Model:
         return {code: (self.frequency(code, control) - value) / value * 100 for code, value in measured.items()}
 
 
-def fit_ring(currents, measured, control=CENTRE):
+def fit_ring(currents, measured, control=CENTRE, least=4):
     """Ring curve through measured frequencies by code, taken in order of the blocks' current."""
     points = sorted((currents.total(code, control), value) for code, value in measured.items())
-    return RingCurve.fit([current for current, _ in points], [value for _, value in points])
+    return RingCurve.fit([current for current, _ in points], [value for _, value in points], least)
 
 
 def build(folder, header, netlist, supply, frequency, codes=FIT_CODES):

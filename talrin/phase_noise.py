@@ -22,9 +22,9 @@ RREFOUT iref_source 0 10meg
 CREFOUT iref_source 0 0.5p
 RREF iref iref_source 1k
 {trims}
-Xvi vdd 0 vctrl isum talrin_vi
+Xvi vdd 0 vctrl iref isum talrin_vi
 Xdac vdd 0 iref isum trim0 trim1 trim2 trim3 trim4 trim5 talrin_dac
-Xtrack vdd 0 isum talrin_track
+Xdivide vdd 0 iref isum talrin_divide
 Xbias vdd 0 isum vbn vbp talrin_bias
 IINJ 0 isum dc 0 ac 1
 .control

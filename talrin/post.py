@@ -285,27 +285,24 @@ def supply(frequencies, picked):
     return figures
 
 
-def carries(folder):
-    codes_run = sorted({code for carry in CARRIES for code in carry})
-    names = {code: f"carry_{code:02d}.txt" for code in codes_run}
-    require(folder, ["carries.params", *names.values()])
-    params = read_params(folder / "carries.params", ("vdd", "skip"))
-    vdd = positive(params, "vdd")
-
-    # measure each code, then the step across each carry
-    frequency = {}
-    for code, name in names.items():
-        frequency[code] = clock_frequency(read_clock(folder, name), vdd / 2, params["skip"], 8) / 1e6
-    carry_steps = [frequency[high] - frequency[low] for low, high in CARRIES]
+def carries(frequency, currents):
+    """Steps across the DAC's major carries, from frequency(code) in MHz and the blocks' current by code."""
+    missing = sorted({code for carry in CARRIES for code in carry} - set(currents))
+    if missing:
+        raise MeasureError(f"no current at code {', '.join(map(str, missing))}")
+    steps = [frequency(high) - frequency(low) for low, high in CARRIES]
+    if not all(math.isfinite(step) for step in steps):
+        raise MeasureError("a carry step is not finite")
 
     return [
-        *((f"carry_{high:02d}_step_mhz", step) for (low, high), step in zip(CARRIES, carry_steps)),
-        ("carry_min_step_mhz", min(carry_steps)),
-        ("carry_max_step_mhz", max(carry_steps)),
+        *((f"carry_{high:02d}_step_mhz", step) for (low, high), step in zip(CARRIES, steps)),
+        *((f"carry_{high:02d}_step_ua", (currents[high] - currents[low]) * 1e6) for low, high in CARRIES),
+        ("carry_min_step_mhz", min(steps)),
+        ("carry_max_step_mhz", max(steps)),
     ]
 
 
-BENCHES = {"osc": osc, "tune": tune, "carries": carries}
+BENCHES = {"osc": osc, "tune": tune}
 
 
 # Command line

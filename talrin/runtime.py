@@ -96,3 +96,11 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def report_seconds(folder, report):
+    """Report a bench folder's ngspice seconds, or why they are missing."""
+    try:
+        report(f"ngspice analysis time: {run_seconds(folder):.0f} s")
+    except RunTimeMissing as error:
+        report(str(error))

@@ -19,7 +19,7 @@ def main():
     try:
         # model at the corner and the code that the procedure picks on it
         fit_codes = sorted(model.FIT_CODES, reverse=True)
-        progress("DC runs of the input stage, DAC, sink and bias at every code; transistors at codes "
+        progress("DC runs of the input stage, DAC, divider and bias at every code; transistors at codes "
                  f"{', '.join(map(str, fit_codes))} and {supply:.2f} V for the ring curve")
         vco, fitted = model.build(folder, header, netlist, supply, points.frequency, fit_codes)
         residual = max(abs(error) for error in vco.residuals(fitted).values())
@@ -43,10 +43,7 @@ def main():
         progress(f"code {code}: {pushing[f'pushing_{label}_pct']:.2f} % over "
                  + ", ".join(f"{frequencies[code][level]:.2f}" for level in post.SUPPLIES)
                  + f" MHz at {', '.join(f'{level:.2f}' for level in post.SUPPLIES)} V")
-    try:
-        progress(f"ngspice analysis time: {runtime.run_seconds(folder):.0f} s")
-    except runtime.RunTimeMissing as error:
-        progress(str(error))
+    runtime.report_seconds(folder, progress)
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -285,7 +285,7 @@ class Bench:
         where = "" if temperature == self.temperature else f" at {temperature:g} C"
 
         # block currents on the schematics
-        progress(f"DC runs of the input stage, DAC, sink and bias{where}")
+        progress(f"DC runs of the input stage, DAC, divider and bias{where}")
         if temperature == self.temperature:
             currents = model.block_currents(self.folder, self.header, self.netlist, self.supply)
         else:

@@ -6,17 +6,17 @@ import pytest
 
 from talrin import budget
 
-OUTPUT = """dc ss_1p08V_0C temp=27.0: vi_0p80_ua=11.0, vi_0p85_ua=13.0, vi_0p90_ua=15.5, vi_gm_low_ua_per_v=40, vi_gm_high_ua_per_v=50, dac_0_ua=9.5, dac_63_ua=25.25, dac_unit_ua=0.25, dac_carry_units=0.99, track_ua=17.5
+OUTPUT = """dc ss_1p08V_0C temp=27.0: vi_0p80_ua=11.0, vi_0p85_ua=13.0, vi_0p90_ua=15.5, vi_gm_low_ua_per_v=40, vi_gm_high_ua_per_v=50, dac_0_ua=9.5, dac_63_ua=25.25, dac_unit_ua=0.25, dac_carry_units=0.99
 spread ss_1p08V_0C temp=27.0: first=6.7e-09..8.8e-09, last=2.2e-08..2.9e-08, i400_ua=17.128, mhz_per_ua=23.354, slope_mhz_per_ua=12.884, elasticity=0.55167, pushing_fixed_pct=
-dc ss_1p08V_0C: vi_0p80_ua=12.0, vi_0p85_ua=14.0, vi_0p90_ua=16.0, vi_gm_low_ua_per_v=40, vi_gm_high_ua_per_v=40, dac_0_ua=9.0, dac_63_ua=24.75, dac_unit_ua=0.25, track_ua=16.0
-Not a sign-off. Schematic of talrin_vi, talrin_dac, talrin_track; runs in /tmp/x/spec
+dc ss_1p08V_0C: vi_0p80_ua=12.0, vi_0p85_ua=14.0, vi_0p90_ua=16.0, vi_gm_low_ua_per_v=40, vi_gm_high_ua_per_v=40, dac_0_ua=9.0, dac_63_ua=24.75, dac_unit_ua=0.25
+Not a sign-off. Schematic of talrin_vi, talrin_dac, talrin_divide; runs in /tmp/x/spec
 """
 
 
-def dc(low, centre, high, dac_0=8.0, unit=0.25, sink=5.0):
+def dc(low, centre, high, dac_0=8.0, unit=0.25):
     return {"vi_0p80_ua": low, "vi_0p85_ua": centre, "vi_0p90_ua": high,
             "vi_gm_low_ua_per_v": (centre - low) / 0.05, "vi_gm_high_ua_per_v": (high - centre) / 0.05,
-            "dac_0_ua": dac_0, "dac_63_ua": dac_0 + 63 * unit, "dac_unit_ua": unit, "track_ua": sink}
+            "dac_0_ua": dac_0, "dac_63_ua": dac_0 + 63 * unit, "dac_unit_ua": unit}
 
 
 def spread(i400, slope=20.0):
@@ -47,8 +47,8 @@ def test_pick_reads_the_asked_temperature_only():
 
 def test_pick_fails_on_a_missing_figure_or_a_failed_bench():
     text = ("dc tt_1p20V_27C: vi_0p80_ua=1, vi_0p85_ua=2, vi_0p90_ua=3, vi_gm_low_ua_per_v=20, "
-            "vi_gm_high_ua_per_v=20, dac_0_ua=9, dac_63_ua=20, track_ua=\n")
-    with pytest.raises(ValueError, match="dac_unit_ua, track_ua"):
+            "vi_gm_high_ua_per_v=20, dac_0_ua=9, dac_63_ua=\n")
+    with pytest.raises(ValueError, match="dac_63_ua, dac_unit_ua"):
         budget.pick(text, "dc", "tt_1p20V_27C", None)
     text = "spread tt_1p20V_27C: the measure last found nothing; see run.log\n"
     with pytest.raises(ValueError, match="measure last found nothing"):
@@ -153,66 +153,60 @@ def test_stage_that_does_not_rise_is_refused():
         budget.Stage(dc(12.0, 12.0, 14.0))
 
 
-def figures_at(stage=None, ring=None, dac_ratio=1.0, sink=None):
+def figures_at(stage=None, ring=None, dac_ratio=1.0):
     stage = stage or {}
     ring = ring or {}
-    sink = sink or {}
     return {
         temperature: {
             "dc": dc(*stage.get(temperature, (10.0, 12.0, 14.0)), dac_0=8.0 * (dac_ratio if temperature == 100 else 1.0),
-                     unit=0.25 * (dac_ratio if temperature == 100 else 1.0), sink=sink.get(temperature, 5.0)),
+                     unit=0.25 * (dac_ratio if temperature == 100 else 1.0)),
             "spread": spread(ring.get(temperature, 15.0)),
         }
         for temperature in budget.TEMPERATURES
     }
 
 
-def test_trim_sets_the_dac_from_the_ring_stage_and_sink_at_27_c():
-    result = budget.drift(figures_at())
-    assert result["dac_trim_ua"] == pytest.approx(15.0 - 12.0 + 5.0)
+def test_trim_sets_the_dac_from_the_ring_and_stage_at_27_c():
+    result = budget.drift(figures_at(ring={27: 20.0}))
+    assert result["dac_trim_ua"] == pytest.approx(20.0 - 12.0)
     assert result["code"] == pytest.approx(0.0)
+    result = budget.drift(figures_at())
+    assert result["dac_trim_ua"] == pytest.approx(3.0)
     assert result["temperatures"][100]["volts"] == pytest.approx(0.85)
     assert result["temperatures"][100]["shift_mv"] == pytest.approx(0.0)
-
-    # without the sink the DAC shrinks by the sink's current
-    assert budget.drift(figures_at(), sink=False)["dac_trim_ua"] == pytest.approx(3.0)
 
 
 def test_each_term_moves_the_lock_point_by_its_current_over_gm():
     # the ring needs 1 uA more at 100 C: 25 mV at 40 uA/V
     here = budget.drift(figures_at(ring={100: 16.0}))["temperatures"][100]
     assert here["shift_mv"] == pytest.approx(25.0)
-    assert here["terms_mv"] == pytest.approx({"stage": 0.0, "dac": 0.0, "sink": 0.0, "ring": 25.0})
+    assert here["terms_mv"] == pytest.approx({"stage": 0.0, "dac": 0.0, "ring": 25.0})
 
     # the stage gives 2 uA less at 0 C
     here = budget.drift(figures_at(stage={0: (8.0, 10.0, 12.0)}))["temperatures"][0]
     assert here["shift_mv"] == pytest.approx(50.0)
     assert here["terms_mv"]["stage"] == pytest.approx(50.0)
 
-    # the DAC grows 10 % at 100 C: 0.8 uA, so 20 mV down
-    here = budget.drift(figures_at(dac_ratio=1.1))["temperatures"][100]
+    # the DAC, trimmed to 8 uA, grows 10 % at 100 C: 0.8 uA, so 20 mV down
+    here = budget.drift(figures_at(ring={27: 20.0, 0: 20.0, 100: 20.0}, dac_ratio=1.1))["temperatures"][100]
     assert here["terms_mv"]["dac"] == pytest.approx(-20.0)
-
-    # the sink takes 1 uA more, which the stage makes up; without the sink it is gone
-    assert budget.drift(figures_at(sink={100: 6.0}))["temperatures"][100]["terms_mv"]["sink"] == pytest.approx(25.0)
-    assert budget.drift(figures_at(sink={100: 6.0}), sink=False)["temperatures"][100]["shift_mv"] == pytest.approx(0.0)
 
 
 def test_terms_add_up_to_the_shift_across_both_halves():
-    # needed 16.5 - 7.6 + 5.5 = 14.4 uA, in the upper half at 90 uA/V
-    figures = figures_at(stage={100: (9.0, 10.5, 15.0)}, ring={100: 16.5}, dac_ratio=0.95, sink={100: 5.5})
+    # needed 16.5 - 2.85 = 13.65 uA, in the upper half at 90 uA/V
+    figures = figures_at(stage={100: (9.0, 10.5, 15.0)}, ring={100: 16.5}, dac_ratio=0.95)
     here = budget.drift(figures)["temperatures"][100]
-    assert here["volts"] == pytest.approx(0.85 + 3.9 / 90)
+    assert here["volts"] == pytest.approx(0.85 + 3.15 / 90)
     assert sum(here["terms_mv"].values()) == pytest.approx(here["shift_mv"])
     assert here["outside"] is False
 
-    # stage 1.5, DAC 0.4, sink 0.5 and ring 1.5 uA, each over 90 uA/V
-    assert here["terms_mv"] == pytest.approx({"stage": 1500 / 90, "dac": 400 / 90, "sink": 500 / 90, "ring": 1500 / 90})
+    # stage 1.5, DAC 0.15 and ring 1.5 uA, each over 90 uA/V
+    assert here["terms_mv"] == pytest.approx({"stage": 1500 / 90, "dac": 150 / 90, "ring": 1500 / 90})
 
     # above 13.5 uA the upper half's 60 uA/V is carried on, and flagged
-    figures = figures_at(stage={100: (9.0, 10.5, 13.5)}, ring={100: 16.5}, dac_ratio=0.95, sink={100: 5.5})
+    figures = figures_at(stage={100: (9.0, 10.5, 13.5)}, ring={100: 16.5}, dac_ratio=0.95)
     here = budget.drift(figures)["temperatures"][100]
-    assert here["volts"] == pytest.approx(0.90 + 0.9 / 60)
+    assert here["volts"] == pytest.approx(0.90 + 0.15 / 60)
     assert sum(here["terms_mv"].values()) == pytest.approx(here["shift_mv"])
     assert here["outside"] is True
 
@@ -291,12 +285,12 @@ def fake_output(line):
         (name, own) for name, group, own in budget.CORNERS)[corner]
     where = corner + (f" temp={temperature}" if "--at" in line else "")
     slow = corner.startswith("ss")
-    i400 = (16.0 if slow else 10.0) - 0.02 * temperature
+    i400 = (26.0 if slow else 20.0) - 0.02 * temperature
     slope = {"tt": 25.0, "ss": 12.0, "ff_1p08V": 30.0, "ff_1p32V": 32.0}[corner[:8] if corner.startswith("ff") else corner[:2]]
-    stage = 12.0 - 0.02 * temperature
+    stage = 12.0 - 0.03 * temperature
     text = (f"dc {where}: vi_0p80_ua={stage - 2}, vi_0p85_ua={stage}, vi_0p90_ua={stage + 2.2}, "
             f"vi_gm_low_ua_per_v=40, vi_gm_high_ua_per_v=44, "
-            f"dac_0_ua=9, dac_63_ua=24.75, dac_unit_ua=0.25, track_ua={10 + 0.05 * temperature}\n")
+            "dac_0_ua=5, dac_63_ua=20.75, dac_unit_ua=0.25\n")
     if "spread" in line:
         text += f"spread {where}: i400_ua={i400}, slope_mhz_per_ua={slope}, elasticity={slope * i400 / 400}\n"
     return text
@@ -325,10 +319,10 @@ def test_main_prints_both_tables_from_synthetic_runs(tmp_path, monkeypatch, caps
     assert "highest ff_1p32V_0C high" in text and "lowest ss_1p08V_0C low" in text
     assert "half-windows                 1.100" in text
 
-    # at 100 C the sink adds 3.65 uA, the ring takes 1.46 uA less and the stage gives 1.46 uA less,
-    # all over the upper half's 44 uA/V
-    row = next(line for line in text.splitlines() if line.startswith("tt_1p20V_27C   1.4") and "  100  " in line)
-    assert "0.9330" in row and "+83.0" in row and "+33.2" in row and "-33.2" in row
+    # trimmed to 19.46 - 11.19 = 8.27 uA of DAC, code 13.1; at 100 C the stage gives 2.19 uA less and the
+    # ring takes 1.46 uA less, 0.73 uA over the upper half's 44 uA/V
+    row = next(line for line in text.splitlines() if line.startswith("tt_1p20V_27C   13.1") and "  100  " in line)
+    assert "0.8666" in row and "+16.6" in row and "+49.8" in row and "-33.2" in row
 
 
 def test_a_failed_exit_fails_even_with_figures(tmp_path, monkeypatch, capsys):
@@ -346,8 +340,8 @@ def test_a_failed_exit_fails_even_with_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_worst_drift_names_the_larger_shift_and_its_largest_term():
-    results = {"tt": budget.drift(figures_at(ring={0: 15.5, 100: 14.0}, sink={100: 7.0}))}
+    results = {"tt": budget.drift(figures_at(stage={100: (8.5, 10.5, 12.5)}, ring={0: 15.2, 100: 14.0}))}
     line, = budget.worst_drift(results)
 
-    # at 100 C: the sink's 2 uA up, the ring's 1 uA down, 25 mV over 40 uA/V
-    assert line.startswith("tt +25.0 mV at 100 C to 0.8750 V, largest term sink +50.0 mV")
+    # at 100 C: the stage's 1.5 uA down and the ring's 1 uA down, 12.5 mV over 40 uA/V
+    assert line.startswith("tt +12.5 mV at 100 C to 0.8625 V, largest term stage +37.5 mV")

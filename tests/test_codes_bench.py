@@ -161,6 +161,14 @@ def test_next_point_starts_at_the_length_that_settled_the_last_one():
     assert first_at_132 == codes_bench.STOPS[0]
 
 
+def test_point_given_a_start_skips_the_shorter_lengths():
+    points = FakeRuns(excess=0.01, tau=3e-9)
+    points.frequency(7, start=65)
+    assert points.runs[0][2] == 70
+    points.frequency(9, start=10_000)
+    assert points.runs[-1][2] == codes_bench.STOPS[-1]
+
+
 def test_point_is_run_once():
     points = FakeRuns(excess=0.01, tau=3e-9)
     assert points.frequency(5) == points.frequency(5, level=1.2)
@@ -173,11 +181,14 @@ class Linear:
     """Model stand-in: 300 MHz at code 0, 4 MHz a code."""
 
     def __init__(self):
-        self.currents = model.Currents(dac=np.linspace(5e-6, 20e-6, 64), sink=np.zeros(64), supply=np.zeros(64),
+        self.currents = model.Currents(dac=np.linspace(5e-6, 20e-6, 64), steered=np.zeros(64), supply=np.zeros(64),
                                        control=np.array([0.8, 0.9]), vi=np.array([1e-6, 1e-6]))
 
+    def frequency(self, code):
+        return 300.0 + 4 * code
+
     def record(self):
-        return [300.0 + 4 * code for code in range(64)]
+        return [self.frequency(code) for code in range(64)]
 
 
 def test_record_lists_every_code_and_marks_the_transistor_codes(tmp_path):
@@ -205,7 +216,7 @@ def environment(monkeypatch, folder, supply="1.2"):
 
 def block_currents(dac_step=0.25e-6):
     dac = 8e-6 + dac_step * np.arange(64)
-    return model.Currents(dac=dac, sink=np.full(64, 1e-6), supply=np.full(64, 40e-6), control=np.array([0.8, 0.9]),
+    return model.Currents(dac=dac, steered=np.full(64, 1e-6), supply=np.full(64, 40e-6), control=np.array([0.8, 0.9]),
                           vi=np.array([4e-6, 6e-6]))
 
 

@@ -111,8 +111,8 @@ def test_check_groups_finds_a_missing_name():
 
 
 def test_check_groups_finds_an_empty_cell():
-    groups = {**GROUPS, "track": ("tracking sink", {"track": mismatch.ALL})}
-    with pytest.raises(NetlistError, match="group track: track holds no device"):
+    groups = {**GROUPS, "spare": ("spare cell", {"spare": mismatch.ALL})}
+    with pytest.raises(NetlistError, match="group spare: spare holds no device"):
         mismatch.check_groups(mismatch.devices(NETLIST), groups)
 
 

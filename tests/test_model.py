@@ -6,14 +6,14 @@ import pytest
 from talrin import model
 
 
-def current_log(dac_step=0.2e-6, vi_slope=40e-6, sink=15e-6, drop_code=None):
+def current_log(dac_step=0.2e-6, vi_slope=40e-6, steered=15e-6, drop_code=None):
     lines = ["some ngspice banner", "code = 3"]
     for code in range(model.CODES):
         if code == drop_code:
             continue
-        lines.append(f"code {code} {10e-6 + dac_step * code:.6e} {13e-6:.6e} {sink:.6e} {-50e-6 - dac_step * code:.6e}")
+        lines.append(f"code {code} {10e-6 + dac_step * code:.6e} {13e-6:.6e} {steered:.6e} {-50e-6 - dac_step * code:.6e}")
     for control in model.CONTROL_SWEEP:
-        lines.append(f"control {control} {16e-6:.6e} {13e-6 + vi_slope * (control - 0.85):.6e} {sink:.6e} -6e-05")
+        lines.append(f"control {control} {16e-6:.6e} {13e-6 + vi_slope * (control - 0.85):.6e} {steered:.6e} -6e-05")
     return "\n".join(lines) + "\n"
 
 
@@ -25,7 +25,7 @@ def test_read_currents_known_values():
     assert currents.vi_at(0.90) == pytest.approx(15e-6)
     assert currents.vi_at(0.845) == pytest.approx(12.8e-6)
 
-    # total = dac + vi - sink at code 5 and 0.80 V
+    # total = dac + vi - steered at code 5 and 0.80 V
     assert currents.total(5, 0.80) == pytest.approx(11e-6 + 11e-6 - 15e-6)
 
 
@@ -71,6 +71,37 @@ def test_ring_curve_refuses_too_few_or_falling_points():
         model.RingCurve.fit([1e-6, 2e-6, 3e-6], [100, 200, 300])
     with pytest.raises(model.ModelError):
         model.RingCurve.fit([4e-6, 3e-6, 5e-6, 6e-6], [300, 250, 350, 400])
+
+
+def test_ring_curve_through_three_points_is_exact_when_asked():
+    truth = model.RingCurve(f_max=1100.0, offset=-1e-6, knee=20e-6)
+    currents = np.array([6e-6, 12e-6, 19e-6])
+    with pytest.raises(model.ModelError, match="at least 4"):
+        model.RingCurve.fit(currents, truth(currents))
+    curve = model.RingCurve.fit(currents, truth(currents), least=3)
+    assert curve(9e-6) == pytest.approx(truth(9e-6), rel=1e-6)
+    with pytest.raises(model.ModelError, match="three parameters"):
+        model.RingCurve.fit(currents[:2], truth(currents[:2]), least=2)
+
+
+def test_read_currents_of_some_codes_leaves_the_others_unrun():
+    wanted = [7, 8, 48]
+    lines = [line for line in current_log().splitlines()
+             if not line.startswith("code ") or line.split()[1] in {str(code) for code in wanted}]
+    lines = [line for line in lines if not line.startswith("control ") or line.split()[1] == "0.85"]
+    currents = model.read_currents("\n".join(lines), wanted, [0.85])
+    assert currents.total(8, 0.85) == pytest.approx(10e-6 + 0.2e-6 * 8 + 13e-6 - 15e-6)
+    with pytest.raises(model.ModelError, match="code 9 was not run"):
+        currents.total(9, 0.85)
+    with pytest.raises(model.ModelError, match="2 of 3 codes"):
+        model.read_currents("\n".join(line for line in lines if not line.startswith("code 48")), wanted, [0.85])
+
+
+def test_dc_steps_run_only_the_codes_and_controls_asked_for():
+    text = model.dc_steps(1.2, [7, 8], [0.85])
+    assert text.count("\nop\n") + text.startswith("op\n") == 3
+    assert 'echo "code 7 ' in text and 'echo "code 8 ' in text and 'echo "code 9 ' not in text
+    assert 'echo "control 0.85 ' in text and 'echo "control 0.8 ' not in text
 
 
 def test_model_rises_with_code_and_control():

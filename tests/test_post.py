@@ -390,28 +390,32 @@ def test_supply_refuses_a_missing_point(frequencies, message):
         post.supply(frequencies, 9)
 
 
-# Carries bench
+# Carries
 
-def write_carries(folder, frequencies):
-    time = signals.uneven_time(45e-9, 50e-12)
-    for code, hertz in frequencies.items():
-        write_wave(folder / f"carry_{code:02d}.txt", {"time": time, "v(clk)": clock(time, hertz)})
-    write_params(folder / "carries.params", vdd=VDD, skip=3e-9)
+CARRY_FREQUENCIES = {7: 380.0, 8: 384.0, 15: 388.0, 16: 397.0, 31: 399.0, 32: 402.0, 47: 420.0, 48: 425.0}
+CARRY_CURRENTS = {code: 10e-6 + 0.25e-6 * code for code in CARRY_FREQUENCIES}
 
 
 @pytest.mark.parametrize("falling_carry", [(7, 8), (47, 48)])
-def test_carries_prints_least_and_largest_step(tmp_path, falling_carry):
+def test_carries_give_least_and_largest_step(falling_carry):
     low, high = falling_carry
-    frequencies = {7: 380e6, 8: 384e6, 15: 388e6, 16: 397e6, 31: 399e6, 32: 402e6, 47: 420e6, 48: 425e6}
-    frequencies[high] = frequencies[low] - 1.5e6
-    write_carries(tmp_path, frequencies)
-    printed = figures(run("carries", tmp_path))
-    assert printed["carry_min_step_mhz"] == pytest.approx(-1.5, abs=2e-3)
-    assert printed["carry_max_step_mhz"] == pytest.approx(9.0, abs=2e-3)
-    assert printed[f"carry_{high:02d}_step_mhz"] == pytest.approx(-1.5, abs=2e-3)
+    frequencies = dict(CARRY_FREQUENCIES)
+    frequencies[high] = frequencies[low] - 1.5
+    printed = dict(post.carries(frequencies.__getitem__, CARRY_CURRENTS))
+    assert printed["carry_min_step_mhz"] == pytest.approx(-1.5)
+    assert printed["carry_max_step_mhz"] == pytest.approx(9.0)
+    assert printed[f"carry_{high:02d}_step_mhz"] == pytest.approx(-1.5)
+    assert printed["carry_16_step_ua"] == pytest.approx(0.25)
 
 
-def test_carries_fails_on_missing_code(tmp_path):
-    write_carries(tmp_path, {7: 380e6, 8: 384e6, 15: 388e6, 16: 397e6, 31: 399e6, 32: 402e6, 47: 420e6, 48: 425e6})
-    (tmp_path / "carry_31.txt").unlink()
-    failed(run("carries", tmp_path), "carry_31.txt")
+def test_carries_refuse_a_missing_current():
+    currents = dict(CARRY_CURRENTS)
+    del currents[31]
+    with pytest.raises(measure.MeasureError, match="code 31"):
+        post.carries(CARRY_FREQUENCIES.__getitem__, currents)
+
+
+def test_carries_refuse_a_step_that_is_not_finite():
+    frequencies = {**CARRY_FREQUENCIES, 32: math.nan}
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        post.carries(frequencies.__getitem__, CARRY_CURRENTS)
