@@ -1,7 +1,7 @@
 Talrin datasheet
 ================
 
-Talrin is a trimmed 400 MHz current-starved ring VCO hard macro on IHP SG13G2. It is the oscillator of each accelerator tile's clock multiplier. A reference current that you sink from the ``iref`` pin sets the centre frequency through a 6-bit PMOS trim DAC, and a thick-oxide input stage adds the tuning current from the loop filter's control voltage. The summed current biases 13 current-starved inverter stages, and an inverter-chain buffer restores full swing at ``clk_out``. Only the control-voltage input device is ``sg13_hv_nmos``, so the loop filter sees no gate tunnelling current. Every other device is thin oxide.
+Talrin is a trimmed 400 MHz current-starved ring VCO hard macro on IHP SG13G2. It is the oscillator of each accelerator tile's clock multiplier. A reference current that you sink from the ``iref`` pin sets the centre frequency through a 6-bit PMOS trim DAC, and a thick-oxide input stage adds the tuning current from the loop filter's control voltage. A proportional divider passes a share of the summed current, set by the process and the supply, to the bias of 13 current-starved inverter stages, and an inverter-chain buffer restores full swing at ``clk_out``. Only the control-voltage input device is ``sg13_hv_nmos``, so the loop filter sees no gate tunnelling current. Every other device is thin oxide.
 
 The trim code is set once per part. A production procedure counts the divided VCO clock against a 25 MHz reference through the frequency counter logic and binary-searches the code whose count lies nearest 128, which is 400 MHz.
 
@@ -200,9 +200,9 @@ The sequence below counts the rising edges of ``ref_clk`` from the first one aft
 Results
 -------
 
-Every figure in this section is from the CI run of commit 50d77d8, which simulated the drawn core after extraction with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, sink and bias at DC for the model. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, except the last row, which is the ``trim`` bench's own lines in the same run, because signoff records no value of a row that one corner leaves without a figure.
+Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``signoff run signoff/talrin.toml --only spec``, carries from ``signoff sim ... carries --samples 30``), which simulated the drawn core after extraction with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, divider and bias at DC for the model. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, with the carry rows added from the ``carries`` run.
 
-.. list-table:: Results, CI run of commit 50d77d8
+.. list-table:: Results, run of commit 89190d7 (2026-12-26)
    :header-rows: 1
 
    * - Row
@@ -214,137 +214,137 @@ Every figure in this section is from the CI run of commit 50d77d8, which simulat
      - ff_1p32V_0C
    * - Tuning over 0.80 to 0.90 V at code 32 (MHz)
      - 35 to 100
-     - 70.6 (29.4)
+     - 58.6 (23.6)
      -
      -
      -
      -
    * - Swing at the flop's clock pin, code 32 (%)
      - at least 90
-     - 104.4 (14.4)
-     - 109.7 (19.7)
-     - 106.5 (16.5)
-     - 103.5 (13.5)
-     - 102.9 (12.9)
+     - 103.6 (13.6)
+     - 109.6 (19.6)
+     - 106.4 (16.4)
+     - 103.3 (13.3)
+     - 102.4 (12.4)
    * - Model at the picked code off 400 MHz (%)
      - at most 2
-     - 0.527 (1.473)
-     - 0.03 (1.97)
-     - 0.356 (1.644)
-     - 0.478 (1.522)
-     - 0.884 (1.116)
+     - 0.169 (1.831)
+     - 0.384 (1.616)
+     - 0.206 (1.794)
+     - 0.191 (1.809)
+     - 0.412 (1.588)
    * - Transistors at the picked code off 400 MHz (%)
      - at most 4
-     - 0.357 (3.643)
-     - 0.068 (3.932)
-     - 0.456 (3.544)
-     - 0.707 (3.293)
-     - 0.806 (3.194)
+     - 0.103 (3.897)
+     - 0.572 (3.428)
+     - 0.347 (3.653)
+     - 0.288 (3.712)
+     - 0.527 (3.473)
    * - Model against the transistors at the picked code (%)
      - at most 2
-     - 0.171 (1.829)
-     - 0.098 (1.902)
-     - 0.1 (1.9)
-     - 0.228 (1.772)
-     - 0.077 (1.923)
+     - 0.066 (1.934)
+     - 0.186 (1.814)
+     - 0.141 (1.859)
+     - 0.097 (1.903)
+     - 0.115 (1.885)
    * - Code 0 (MHz)
      - at most 360
-     - 355.9 (4.1)
-     - 289.1 (70.9)
-     - 276.7 (83.3)
-     - 330.4 (29.6)
-     - 338.9 (21.1)
+     - 250.1 (109.9)
+     - 250.0 (110.0)
+     - 256.1 (103.9)
+     - 355.7 (4.3)
+     - 271.1 (88.9)
    * - Code 63 (MHz)
      - at least 440
-     - 606.5 (166.5)
-     - 441.7 (1.7)
-     - 444.7 (4.7)
-     - 641.0 (201.0)
-     - 753.3 (313.3)
+     - 496.2 (56.2)
+     - 450.0 (10.0)
+     - 451.6 (11.6)
+     - 586.8 (146.8)
+     - 598.7 (158.7)
    * - Least step between codes (MHz)
      - at least 0
-     - 2.842 (2.842)
-     - 1.644 (1.644)
-     - 1.673 (1.673)
-     - 3.018 (3.018)
-     - 3.883 (3.883)
+     - 3.064 (3.064)
+     - 1.924 (1.924)
+     - 1.912 (1.912)
+     - 2.781 (2.781)
+     - 4.204 (4.204)
    * - Largest step between codes (MHz)
      - at most 8
-     - 5.702 (2.298)
-     - 3.421 (4.579)
-     - 4.062 (3.938)
-     - 7.899 (0.101)
-     - 9.609 (-1.609), missed
+     - 4.98 (3.02)
+     - 4.904 (3.096)
+     - 4.457 (3.543)
+     - 4.719 (3.281)
+     - 6.084 (1.916)
    * - Gain, 0.80 to 0.85 V, picked code (MHz/V)
      - 350 to 1000
-     - 1003.1 (-3.1), missed
-     - 396.9 (46.9)
-     - 260.0 (-90.0), missed
-     - 921.6 (78.4)
-     - 2278.4 (-1278.4), missed
+     - 586.3 (236.3)
+     - 386.9 (36.9)
+     - 368.8 (18.8)
+     - 675.7 (324.3)
+     - 974.4 (25.6)
    * - Gain, 0.85 to 0.90 V, picked code (MHz/V)
      - 350 to 1000
-     - 883.5 (116.5)
-     - 359.9 (9.9)
-     - 238.3 (-111.7), missed
-     - 799.6 (200.4)
-     - 1973.8 (-973.8), missed
+     - 563.4 (213.4)
+     - 363.3 (13.3)
+     - 334.9 (-15.1), missed
+     - 619.2 (269.2)
+     - 938.9 (61.1)
    * - Least rise over a 10 mV control step (MHz)
      - at least 0
-     - 8.443 (8.443)
-     - 3.449 (3.449)
-     - 2.29 (2.29)
-     - 7.551 (7.551)
-     - 18.4 (18.4)
+     - 5.54 (5.54)
+     - 3.5 (3.5)
+     - 3.206 (3.206)
+     - 5.997 (5.997)
+     - 9.198 (9.198)
    * - Control-pin current at 0.90 V, 100 C and 1.32 V (pA)
      - at most 100
      - 8.9e-06 (100.0)
-     - 8.85e-06 (100.0)
-     - 8.85e-06 (100.0)
+     - 8.86e-06 (100.0)
+     - 8.86e-06 (100.0)
      - 8.9e-06 (100.0)
      - 8.9e-06 (100.0)
    * - Supply pushing, codes 0, picked and 63, 1.08 to 1.32 V (%)
      - at most 25
-     - 17.8 (7.2)
-     - 23.6 (1.4)
-     - 21.2 (3.8)
-     - 83.3 (-58.3), missed
-     - 23.0 (2.0)
+     - 15.1 (9.9)
+     - 39.4 (-14.4), missed
+     - 16.0 (9.0)
+     - 20.8 (4.2)
+     - 15.2 (9.8)
    * - Power at the picked code (uW)
      - at most 180
-     - 154.0 (26.0)
+     - 170.6 (9.4)
      -
      -
      -
      -
    * - Power at the picked code, stretch (uW)
      - at most 120
-     - 154.0 (-34.0), missed
+     - 170.6 (-50.6), missed
      -
      -
      -
      -
    * - Frequency sigma over mean from mismatch, code 32, 30 seeds
      - at most 0.03
-     - 0.02664 (0.00336)
+     - 0.0233 (0.0067)
      -
      -
      -
      -
    * - Phase noise at 1 MHz, estimate, stretch (dBc/Hz)
      - -110 to -85
-     - -77.9 (-7.1), missed
+     - -76.0 (-9.0), missed
      -
      -
      -
      -
    * - Counter against the transistors in one window, code 32 (count)
      - at most 1
-     - 0.222 (0.778)
-     - 0.434 (0.566)
-     - 0.404 (0.596)
-     - 0.665 (0.335)
-     - 0.221 (0.779)
+     - 0.466 (0.534)
+     - 0.471 (0.529)
+     - 0.121 (0.879)
+     - 0.125 (0.875)
+     - 0.614 (0.386)
    * - logic_bench
      - at most 0
      - 0 (0)
@@ -424,43 +424,43 @@ Every figure in this section is from the CI run of commit 50d77d8, which simulat
      - 81.5 (-71.5), missed
    * - Ring with both bias lines at the rails (MHz)
      - at least 700
-     - 1135.2 (435.2)
+     - 1135.1 (435.1)
      - 711.4 (11.4)
-     - 699.6 (-0.36), missed
-     - 1116.8 (416.8)
-     - 1695.3 (995.3)
+     - 699.6 (-0.43), missed
+     - 1116.7 (416.7)
+     - 1695.2 (995.2)
    * - Least step across the carries, 30 seeds (MHz)
      - at least 0
-     - 2.488 (2.488), worst of 30 seeds
+     - 2.275 (2.275), worst of 30 seeds
      -
      -
      -
      -
    * - Largest step across the carries, 30 seeds (MHz)
      - at most 8
-     - 6.115 (1.885), worst of 30 seeds
+     - 5.138 (2.862), worst of 30 seeds
      -
      -
      -
      -
-   * - Bandwidth from vctrl to the NMOS line (MHz)
-     - at least 20
-     - 43.9 (23.9)
-     - 51.6 (31.6)
-     - 44.9 (24.9)
-     - 39.5 (19.5)
-     - 41.8 (21.8)
    * - Lock point at 0 and 100 C after a trim at 27 C, inside the window by (mV)
      - at least 0
-     - -12.5 (-12.5), missed
-     - 42.7 (42.7)
-     - 42.7 (42.7)
-     - no trim at 27 C, missed
-     - -58.9 (-58.9), missed
+     - -2.7 (-2.7), missed
+     - 41.9 (41.9)
+     - 41.9 (41.9)
+     - 8 (8)
+     - 42.0 (42.0)
+   * - Bandwidth from vctrl to the NMOS line (MHz)
+     - at least 20
+     - 27.7 (7.7)
+     - 41.4 (21.4)
+     - 31.0 (11.0)
+     - 28.1 (8.1)
+     - 29.5 (9.5)
 
-The gain, the step and the range above hold over the five corners only in part. Over the five corners the code range runs from 276.7 to 355.9 MHz at code 0 and from 441.7 to 753.3 MHz at code 63, and the largest step between codes is 3.4 to 9.6 MHz, over its 8 MHz at ff_1p32V_0C. The gain at the picked code runs from 238 MHz/V at ss_1p08V_100C to 2278 MHz/V at ff_1p32V_0C, so at those two corners, and at tt in the lower half of the window, your loop sees a gain outside 350 to 1000 MHz/V. Pushing is the worst of code 0, the picked code and code 63, and at ff_1p08V_100C it reaches 83 % at code 0. These misses come from the present bias, which subtracts a current that follows the supply and the temperature, and they stand in ``signoff/pending``.
+Over the five corners the code range runs from 250.0 to 355.7 MHz at code 0 and from 450.0 to 598.7 MHz at code 63, and the largest step between codes is 4.5 to 6.1 MHz. The gain at the picked code runs from 334.9 MHz/V (ss_1p08V_100C, upper half) to 974.4 MHz/V (ff_1p32V_0C, lower half), so at ss_1p08V_100C your loop sees an upper-half gain 4 % under 350 MHz/V. Pushing is the worst of code 0, the picked code and code 63. It reaches 39.4 % at code 0 at ss_1p08V_0C, while the picked code there moves 12.3 % and every other corner 15.1 to 20.8 %. These misses stand in ``signoff/pending``.
 
-The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic, where 30 fixed seeds read 2.89 to 2.91 %, under its 3 % by less than the estimate's own spread (see the README). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 13 to 18 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound, and the headroom sink's diode carries the largest share of it.
+The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic, which has not been run on these cells (see the README). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 11.9 to 16.8 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
 
 The counter logic passed its self-checking testbench and its reset test in Icarus, with no failure and no unknown output. The stock OpenROAD flow routed it with no violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate. Setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and hold slack 0.275 and 0.116 ns.
 
@@ -469,18 +469,18 @@ Plots
 
 .. figure:: frequency_vs_control.png
 
-   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, settled windows, CI run of commit 50d77d8.
+   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, settled windows, run of commit 89190d7 (2026-12-26).
 
 .. figure:: frequency_vs_code.png
 
-   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. The lines are the model built at each corner, and the dots the extracted core at codes 0 to 3, the four major carries and 60 to 63. CI run of commit 50d77d8.
+   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. The lines are the model built at each corner, and the dots the extracted core at codes 0 to 3, the four major carries and 60 to 63. Run of commit 89190d7 (2026-12-26).
 
 You can draw both plots from any sign-off run folder with ``python3 doc/plots.py build/signoff/talrin``, which needs matplotlib. The script stops with an error on a missing corner or record rather than drawing part of a curve.
 
 Drift of a trimmed part over temperature
 ----------------------------------------
 
-The trim holds only near the temperature where it was made. The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (CI run of commit 50d77d8, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
+The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (run of commit 89190d7, 2026-12-26, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
 
 .. list-table::
    :header-rows: 1
@@ -491,24 +491,24 @@ The trim holds only near the temperature where it was made. The ``trim`` bench t
      - At 100 C (V)
      - Nearest distance inside the window (mV)
    * - tt, 1.20 V
-     - 8
-     - 0.840
-     - 0.913
-     - -12.5
+     - 35
+     - 0.866
+     - 0.797
+     - -2.7
    * - ss, 1.08 V
-     - 41
-     - 0.849
-     - 0.843
-     - 42.7
+     - 40
+     - 0.858
+     - 0.854
+     - 41.9
    * - ff, 1.08 V
-     - none
-     -
-     -
-     - no trim: codes 0 and 63 read 133 and 210 counts at 27 C
+     - 16
+     - 0.866
+     - 0.808
+     - 8.0
    * - ff, 1.32 V
-     - 12
-     - 0.828
-     - 0.959
-     - -58.9
+     - 21
+     - 0.858
+     - 0.843
+     - 42.0
 
-A part trimmed at 27 C at tt therefore needs about 0.91 V at 100 C, outside the window, and at ff and 1.32 V about 0.96 V. At ff and 1.08 V the range does not reach down to 400 MHz at 27 C, so such a part cannot be trimmed at room temperature at all. The lock point rises with temperature because the present bias subtracts a current that grows with temperature (design notes, gain product and drift after trim). Until the bias is redesigned, you must trim at the temperature of use, or leave the loop room to move the control voltage by up to 0.13 V over 0 to 100 C. The row stands in ``signoff/pending``.
+The lock point falls with temperature, by 69 mV from 0 to 100 C at tt and 58 mV at ff and 1.08 V, because the thick-oxide input's threshold falls faster than its thin-oxide twin's. A part trimmed at 27 C at tt needs 0.797 V at 100 C, 2.7 mV under the window, so leave the loop room to move the control voltage down to about 0.79 V, or trim near the temperature of use. The row stands in ``signoff/pending``.

@@ -36,29 +36,29 @@ Beside the macro you get its production trim procedure and the logic that it rea
 
 ## Results
 
-Every figure in this section is from one CI run: `.ci/run` in a fresh clone of commit 50d77d8 with an empty HOME, on 2026-12-26 (88.2 minutes, exit 0). `signoff run signoff/talrin.toml` ended `SIGNOFF OPEN` (26 of 33 rows met, every miss listed in `signoff/pending`, the three planted faults caught) and `signoff run signoff/talrin_core.toml` ended `SIGNOFF PASS`. The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop, at the five corners of the locked limits. The `trim`, `codes` and `supply` benches also ran the schematics of the input stage, DAC, sink and bias at DC for the model, and the `mirror` and `tuning` benches run schematics only. `spec/values.csv` of that run labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, except the `trim_hold` row: signoff records no value of a row that one corner leaves without a figure, so its cells are the `trim` bench's own lines in the same run.
+Every figure in this section is from one run on commit 89190d7: `signoff run signoff/talrin.toml --only spec` in the project's checkout on 2026-12-26, which ran the macro's rows at the five corners of the locked limits and left out the lock check and the planted faults (its verdict `SIGNOFF FAIL` only because the carry rows' bench still named the removed sink, which the same commit fixes). The carry rows are from `signoff sim signoff/talrin.toml carries --samples 30` on the same cells. The CI run of that commit repeats every row and the faults (run table below). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim`, `codes`, `supply` and `carries` benches also ran the schematics of the input stage, DAC, divider and bias at DC for the model, and the `mirror` and `tuning` benches run schematics only. `spec/values.csv` labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, with the two carry rows added from the `carries` run.
 
 | Row | Limit | Unit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
 |---|---|---|---|---|---|---|---|
-| function_tt | 35 to 100 | MHz | 70.6 (29.4) |  |  |  |  |
-| function | at least 90 | % | 104.4 (14.4) | 109.7 (19.7) | 106.5 (16.5) | 103.5 (13.5) | 102.9 (12.9) |
-| trim_model | at most 2 | % | 0.527 (1.473) | 0.03 (1.97) | 0.356 (1.644) | 0.478 (1.522) | 0.884 (1.116) |
-| trim_freq | at most 4 | % | 0.357 (3.643) | 0.068 (3.932) | 0.456 (3.544) | 0.707 (3.293) | 0.806 (3.194) |
-| model_agree | at most 2 | % | 0.171 (1.829) | 0.098 (1.902) | 0.1 (1.9) | 0.228 (1.772) | 0.077 (1.923) |
-| range_low | at most 360 | MHz | 355.9 (4.1) | 289.1 (70.9) | 276.7 (83.3) | 330.4 (29.6) | 338.9 (21.1) |
-| range_high | at least 440 | MHz | 606.5 (166.5) | 441.7 (1.7) | 444.7 (4.7) | 641.0 (201.0) | 753.3 (313.3) |
-| monotonic | at least 0 | MHz | 2.842 (2.842) | 1.644 (1.644) | 1.673 (1.673) | 3.018 (3.018) | 3.883 (3.883) |
-| step | at most 8 | MHz | 5.702 (2.298) | 3.421 (4.579) | 4.062 (3.938) | 7.899 (0.101) | 9.609 (-1.609), missed |
-| kvco_low | 350 to 1000 | MHz/V | 1003.1 (-3.1), missed | 396.9 (46.9) | 260.0 (-90.0), missed | 921.6 (78.4) | 2278.4 (-1278.4), missed |
-| kvco_high | 350 to 1000 | MHz/V | 883.5 (116.5) | 359.9 (9.9) | 238.3 (-111.7), missed | 799.6 (200.4) | 1973.8 (-973.8), missed |
-| kvco_monotonic | at least 0 | MHz | 8.443 (8.443) | 3.449 (3.449) | 2.29 (2.29) | 7.551 (7.551) | 18.4 (18.4) |
-| ctrl_leak | at most 100 | pA | 8.9e-06 (100.0) | 8.85e-06 (100.0) | 8.85e-06 (100.0) | 8.9e-06 (100.0) | 8.9e-06 (100.0) |
-| pushing | at most 25 | % | 17.8 (7.2) | 23.6 (1.4) | 21.2 (3.8) | 83.3 (-58.3), missed | 23.0 (2.0) |
-| power | at most 180 | uW | 154.0 (26.0) |  |  |  |  |
-| power_stretch | at most 120 | uW | 154.0 (-34.0), missed |  |  |  |  |
-| sigma | at most 0.03 |  | 0.02664 (0.00336) |  |  |  |  |
-| phase_noise | -110 to -85 | dBc/Hz | -77.9 (-7.1), missed |  |  |  |  |
-| count_window | at most 1 | count | 0.222 (0.778) | 0.434 (0.566) | 0.404 (0.596) | 0.665 (0.335) | 0.221 (0.779) |
+| function_tt | 35 to 100 | MHz | 58.6 (23.6) |  |  |  |  |
+| function | at least 90 | % | 103.6 (13.6) | 109.6 (19.6) | 106.4 (16.4) | 103.3 (13.3) | 102.4 (12.4) |
+| trim_model | at most 2 | % | 0.169 (1.831) | 0.384 (1.616) | 0.206 (1.794) | 0.191 (1.809) | 0.412 (1.588) |
+| trim_freq | at most 4 | % | 0.103 (3.897) | 0.572 (3.428) | 0.347 (3.653) | 0.288 (3.712) | 0.527 (3.473) |
+| model_agree | at most 2 | % | 0.066 (1.934) | 0.186 (1.814) | 0.141 (1.859) | 0.097 (1.903) | 0.115 (1.885) |
+| range_low | at most 360 | MHz | 250.1 (109.9) | 250.0 (110.0) | 256.1 (103.9) | 355.7 (4.3) | 271.1 (88.9) |
+| range_high | at least 440 | MHz | 496.2 (56.2) | 450.0 (10.0) | 451.6 (11.6) | 586.8 (146.8) | 598.7 (158.7) |
+| monotonic | at least 0 | MHz | 3.064 (3.064) | 1.924 (1.924) | 1.912 (1.912) | 2.781 (2.781) | 4.204 (4.204) |
+| step | at most 8 | MHz | 4.98 (3.02) | 4.904 (3.096) | 4.457 (3.543) | 4.719 (3.281) | 6.084 (1.916) |
+| kvco_low | 350 to 1000 | MHz/V | 586.3 (236.3) | 386.9 (36.9) | 368.8 (18.8) | 675.7 (324.3) | 974.4 (25.6) |
+| kvco_high | 350 to 1000 | MHz/V | 563.4 (213.4) | 363.3 (13.3) | 334.9 (-15.1), missed | 619.2 (269.2) | 938.9 (61.1) |
+| kvco_monotonic | at least 0 | MHz | 5.54 (5.54) | 3.5 (3.5) | 3.206 (3.206) | 5.997 (5.997) | 9.198 (9.198) |
+| ctrl_leak | at most 100 | pA | 8.9e-06 (100.0) | 8.86e-06 (100.0) | 8.86e-06 (100.0) | 8.9e-06 (100.0) | 8.9e-06 (100.0) |
+| pushing | at most 25 | % | 15.1 (9.9) | 39.4 (-14.4), missed | 16.0 (9.0) | 20.8 (4.2) | 15.2 (9.8) |
+| power | at most 180 | uW | 170.6 (9.4) |  |  |  |  |
+| power_stretch | at most 120 | uW | 170.6 (-50.6), missed |  |  |  |  |
+| sigma | at most 0.03 |  | 0.0233 (0.0067) |  |  |  |  |
+| phase_noise | -110 to -85 | dBc/Hz | -76.0 (-9.0), missed |  |  |  |  |
+| count_window | at most 1 | count | 0.466 (0.534) | 0.471 (0.529) | 0.121 (0.879) | 0.125 (0.875) | 0.614 (0.386) |
 | logic_bench | at most 0 |  | 0 (0) |  |  |  |  |
 | logic_reset | at most 0 |  | 0 (0) |  |  |  |  |
 | flow_vco_period | at most 1 | ns | 1 (0) |  |  |  |  |
@@ -70,19 +70,19 @@ Every figure in this section is from one CI run: `.ci/run` in a fresh clone of c
 | flow_hold_fast | at least 0 | ns | 0.1157 (0.1157) |  |  |  |  |
 | flow_routed | at most 0 |  | 0 (0) |  |  |  |  |
 | mirror | at most 10 | % | 58.7 (-48.7), missed | 28.1 (-18.1), missed | 43.6 (-33.6), missed | 68.9 (-58.9), missed | 81.5 (-71.5), missed |
-| ceiling | at least 700 | MHz | 1135.2 (435.2) | 711.4 (11.4) | 699.6 (-0.36), missed | 1116.8 (416.8) | 1695.3 (995.3) |
-| carry_monotonic | at least 0 | MHz | 2.488 (2.488), worst of 30 seeds |  |  |  |  |
-| carry_step | at most 8 | MHz | 6.115 (1.885), worst of 30 seeds |  |  |  |  |
-| tuning_bw | at least 20 | MHz | 43.9 (23.9) | 51.6 (31.6) | 44.9 (24.9) | 39.5 (19.5) | 41.8 (21.8) |
-| trim_hold | at least 0 | mV | -12.5 (-12.5), missed | 42.7 (42.7) | 42.7 (42.7) | no figure, missed | -58.9 (-58.9), missed |
+| ceiling | at least 700 | MHz | 1135.1 (435.1) | 711.4 (11.4) | 699.6 (-0.43), missed | 1116.7 (416.7) | 1695.2 (995.2) |
+| carry_monotonic | at least 0 | MHz | 2.275 (2.275), worst of 30 seeds |  |  |  |  |
+| carry_step | at most 8 | MHz | 5.138 (2.862), worst of 30 seeds |  |  |  |  |
+| trim_hold | at least 0 | mV | -2.7 (-2.7), missed | 41.9 (41.9) | 41.9 (41.9) | 8 (8) | 42.0 (42.0) |
+| tuning_bw | at least 20 | MHz | 27.7 (7.7) | 41.4 (21.4) | 31.0 (11.0) | 28.1 (8.1) | 29.5 (9.5) |
 
 Every transistor frequency of the `trim`, `codes` and `supply` benches comes from a settled window, the last two windows of eight periods of a run that agree within 0.2 %. The `codes` rows take the worse of the model's 64-code record and the transistors at codes 0 to 3, the four major carries and 60 to 63. The `supply` row takes the worst of code 0, the code that the procedure picks on the model, and code 63.
 
-The present bias still subtracts a headroom-tracking current from `isum`, and at the two new corners that shows. At ss_1p08V_100C the ring's ceiling is 0.36 MHz short and the gain at the picked code falls to 260 and 238 MHz/V. At ff_1p32V_0C the gain rises to 2278 and 1974 MHz/V and the step from code 0 to 1 to 9.61 MHz. At ff_1p08V_100C code 0 pushes 83.3 % and the picked code 54.7 %, and a part trimmed at 27 C cannot be trimmed there at all, while at tt and ff at 1.32 V it needs 0.913 and 0.959 V for 400 MHz at 100 C. With settled windows the lower-half gain at tt reads 1003.1 MHz/V, over its 1000. The design notes give the ring alone at the five corners, the gain product (6.29 against the 2.34 of the plan), the drift terms of each block, and a first cut on the schematic of the proportional divider that replaces the sink, which holds the frequency per summed microamp within 1.13 times and the pushing at fixed current within -14.3 to +5.5 % over the five corners. That redesign is not yet built into the core.
+With the divider in place of the sink, the step, the lower-half gain, the code range and the pushing at ff_1p08V_100C now hold at the five corners. Five rows stay open in `signoff/pending`. The upper-half gain at ss_1p08V_100C reads 334.9 MHz/V against 350, because the ring gains per master microamp 2.7 times more at ff_1p32V_0C than there, and a divider that steers harder at ff also steers harder at a higher supply. The pushing at code 0 at ss_1p08V_0C reads 39.4 %, because the divider's triodes are nearly off at 1.08 V there and conduct at 1.20 V. A part trimmed at 27 C at tt needs 0.797 V for 400 MHz at 100 C, 2.7 mV under the window. The ceiling at ss_1p08V_100C is 0.43 MHz short and the mirror row is unchanged. The design notes give the sizing runs of the divider and the input pair, the points that were tried and the limits that pull against each other.
 
 The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset. The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. The three planted faults were caught: the thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed monotonic at the carry from code 7 to 8.
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, where 30 fixed seeds read 2.89 to 2.91 %, under its 3 %, with a margin inside the estimate's own spread (mismatch table below), and the row stays open in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic. The extracted core reads 2.33 % (`sigma` row above), but the schematic runs have not been repeated on the divider cells (mismatch table below, of the cells with the sink), so the row stays open in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
 The `osc` bench starts from the DC operating point with one ring node kicked. The start-up from a supply ramp is the `core` deck's (below).
 
@@ -92,13 +92,13 @@ The `osc` bench starts from the DC operating point with one ring node kicked. Th
 
 ### The drawn core
 
-`layout/talrin_core.py` draws the input stage with its DAC, the bias, the headroom sink and the ring from the schematic netlists, in 23 rows, 77.35 by 189.10 um (14,627 um2). In the CI run above `signoff/talrin_core.toml` found no DRC error and matched it by LVS. Its row `function_core` (the extracted core from a supply ramp, driving the schematic buffer and the flop) reads a swing of 105.6 to 109.8 % over the five corners, against at least 90 %, and its planted fault (the thin-oxide input) was caught by LVS. The extraction held 586 devices and resistors with 1,174 fF of wiring in the CI run of commit 4ba25a5, and the drawing has not changed since. `make rules` found every N+ area within 16.97 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation, in the same run. The DAC units lie in a grid about a common centroid with the reference diode interleaved and dummies at the ends, the mirror masters sit beside their starving devices, and the ring is folded into two rows.
+`layout/talrin_core.py` draws the input stage with its DAC, the divider, the bias and the ring from the schematic netlists, in 22 rows, 68.39 by 181.86 um (12,437 um2). On commit 89190d7 `signoff run signoff/talrin_core.toml` (2026-12-26, in the project's checkout) ended `SIGNOFF PASS`: no DRC error, a match by LVS, the row `function_core` (the extracted core from a supply ramp, driving the schematic buffer and the flop) at a swing of 106.9 to 111.5 % over the five corners against at least 90 %, and its planted fault (the thin-oxide input) caught by LVS. `make rules` on the same commit found every N+ area within 16.97 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. The DAC units lie in a grid about a common centroid with the reference diode interleaved and dummies at the ends, the mirror masters sit beside their starving devices, and the ring is folded into two rows. The input pair's reference and tail copies are drawn as fingered devices in the PMOS rows, not in the DAC's array.
 
 ![Drawn core](doc/talrin_core_layout.png)
 
 ### Mismatch by device group
 
-`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the schematics of the cells as committed in 6a7c14a at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-26 (4 threads, 827 s of wall time, beside other runs). Budget is the design's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.35 /V.
+These runs are of the cells with the headroom sink and have not been repeated on the divider cells. `python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the schematics of the cells as committed in 6a7c14a at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-26 (4 threads, 827 s of wall time, beside other runs). Budget is the design's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.35 /V.
 
 | Group | Devices | Samples | Mean (MHz) | sigma/mean (%) | 90 % interval (%) | Share of variance (%) | Budget (%) | Estimate (%) |
 | dac | reference diode, DAC units and switches | 30 | 498.81 | 0.26 | 0.22 to 0.34 | 0.7 | 0.8 |  |
@@ -115,7 +115,7 @@ With every device's mismatch on, the schematics spread 2.89 %, under the specifi
 
 ### Crossings
 
-ss at 1.08 V and 100 C and ff at 1.32 V and 0 C, where the earlier crossings found the ceiling 0.4 MHz short and the gain over 1000 MHz/V, are now corners, and the CI run above judges every row there. `make crossings` now runs ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners, with the `codes` and `trim` benches added to the shortest bench of each block. Its run of 2026-12-26 finished six of its eight crossings: ss at 1.32 V and 0 C holds, while the passive corners crossed with the process move code 0 past 360 MHz (wcs at tt and ff), code 63 under 440 MHz (bcs at both ss corners), the gain past its limits (bcs at tt and at ss, 100 C) and the lock point after a 27 C trim out of the window (both tt passive corners). The design notes give its table and the earlier crossings', and `signoff/pending` lists what misses.
+ss at 1.08 V and 100 C and ff at 1.32 V and 0 C, where the earlier crossings found the ceiling 0.4 MHz short and the gain over 1000 MHz/V, are now corners, and the run above judges every row there. `make crossings` now runs ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners, with the `codes` and `trim` benches added to the shortest bench of each block. Its run of 2026-12-26, on the cells with the headroom sink (it has not been run on the divider cells), finished six of its eight crossings: ss at 1.32 V and 0 C holds, while the passive corners crossed with the process move code 0 past 360 MHz (wcs at tt and ff), code 63 under 440 MHz (bcs at both ss corners), the gain past its limits (bcs at tt and at ss, 100 C) and the lock point after a 27 C trim out of the window (both tt passive corners). The design notes give its table and the earlier crossings', and `signoff/pending` lists what misses.
 
 ## Using it
 
