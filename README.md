@@ -153,21 +153,21 @@ make dac          # type out cells/talrin_dac.spice again from cells/gen_dac.py
 
 ## Run table
 
-ngspice analysis seconds on one thread, from the CI run above (`make runtime`). The machine ran eight simulations at a time. Each code of the `codes` and `supply` benches and each point of the `trim` bench is its own ngspice process, and the longest single process was the count window at ff_1p32V_0C, 701 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice. The rows of the macro took 3,149 s of wall time in `signoff run` and its three faults another 1,994 s, most of it the `codes` bench rerun at five corners on the core drawn with the faulty DAC bit. The whole CI run took 88.2 minutes, over its 30-minute aim (`signoff/pending`).
+ngspice analysis seconds on one thread, from the CI run of commit 89190d7 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26; `make runtime` on its build folder). The machine ran eight simulations at a time. Each code of the `codes` and `supply` benches and each point of the `trim` bench is its own ngspice process, and the longest single process was the count window at ff_1p32V_0C, 515 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice. The rows of the macro took 3,189 s of wall time in `signoff run`.
 
 | Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
 |---|---|---|---|---|---|
-| `osc` | 72 | 68 | 68 | 71 | 74 |
-| `osc`, 30 mismatch samples | 2168 |  |  |  |  |
-| `tune` | 116 |  |  |  |  |
-| `codes` | 587 | 675 | 647 | 724 | 739 |
-| `carries`, 30 mismatch samples | 4887 |  |  |  |  |
-| `count` | 635 | 616 | 596 | 641 | 701 |
-| `supply` | 560 | 491 | 618 | 826 | 578 |
-| `leak` (at 100 C and 1.32 V) | 1 | 1 | 1 | 1 | 1 |
-| `trim` | 924 | 1029 | 960 | 1194 | 2019 |
-| `ceiling` | 67 | 53 | 51 | 53 | 59 |
+| `osc` | 111 | 100 | 98 | 116 | 106 |
+| `osc`, 30 mismatch samples | 1531 |  |  |  |  |
+| `tune` | 228 |  |  |  |  |
+| `codes` | 879 | 734 | 690 | 744 | 874 |
+| `carries`, 30 mismatch samples | 5813 |  |  |  |  |
+| `count` | 464 | 464 | 441 | 469 | 515 |
+| `supply` | 748 | 620 | 689 | 812 | 718 |
+| `leak` (at 100 C and 1.32 V) | under 1 | 1 | 1 | 1 | under 1 |
+| `trim` | 926 | 1132 | 1096 | 1082 | 1617 |
+| `ceiling` | 54 | 54 | 61 | 57 | 65 |
 | `mirror` | under 1 | under 1 | under 1 | under 1 | under 1 |
 | `tuning` | under 1 | under 1 | under 1 | under 1 | under 1 |
 
-The total is 23,570 s, against 17,138 s at four corners in the CI run of commit 4ba25a5. The code record from the model cut the `codes` bench from about 1,390 to about 670 s a corner, and the `supply` bench at three codes and the `trim` bench with settled points and the drift after trim added about 2,600 and 4,200 s over the five corners, counting the earlier benches at five corners. The mismatch samples of `carries` (4,887 s) and `osc` (2,168 s) and the count windows (3,189 s) are the largest items left.
+The total is 24,114 s, against 23,570 s in the CI run of commit 50d77d8. The count window that opens once the ring has settled cut the `count` bench from about 640 to about 470 s a corner, and the 90 ns `osc` run cut its 30 samples from 2,168 to 1,531 s. The `carries` bench now fits a ring curve to three settled transients of each sample's extracted core, which took 5,813 s against 4,887 s for the eight carry codes on transistors, and the `codes` bench runs the transistors at codes 0 to 3 and 60 to 63 as well. The trim and supply benches, 9,440 s together, are the largest item left.
