@@ -460,7 +460,7 @@ Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``
 
 Over the five corners the code range runs from 250.0 to 355.7 MHz at code 0 and from 450.0 to 598.7 MHz at code 63, and the largest step between codes is 4.5 to 6.1 MHz. The gain at the picked code runs from 334.9 MHz/V (ss_1p08V_100C, upper half) to 974.4 MHz/V (ff_1p32V_0C, lower half), so at ss_1p08V_100C your loop sees an upper-half gain 4 % under 350 MHz/V. Pushing is the worst of code 0, the picked code and code 63. It reaches 39.4 % at code 0 at ss_1p08V_0C, while the picked code there moves 12.3 % and every other corner 15.1 to 20.8 %. These misses stand in ``signoff/pending``.
 
-The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core, while the specification states it on the schematic, which has not been run on these cells (see the README). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 11.9 to 16.8 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
+The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core. The specification states it on the schematic, where 30 seeds of every device's mismatch read 2.41 % at code 32 (``python3 -m talrin.mismatch`` on the cells of commit 89190d7, 2026-12-26). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 11.9 to 16.8 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
 
 The counter logic passed its self-checking testbench and its reset test in Icarus, with no failure and no unknown output. The stock OpenROAD flow routed it with no violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate. Setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and hold slack 0.275 and 0.116 ns.
 

@@ -18,8 +18,9 @@ FIT_CODES = (0, 21, 42, 63)
 # window phase of the model's counter against the VCO; the procedure's tests sweep every phase
 PHASE = 0.5
 
-# f = F(I), with I = I_dac(code) + I_vi(vctrl) - I_steered(code), the current into the NMOS master, where
-# I_steered is what the divider takes from isum past the master
+# f = F(I_master), with I_sum = I_dac(code) + I_vi(vctrl) into the summing node and I_master = S(I_sum) I_sum,
+# where S is the share of I_sum that the divider leaves to the NMOS master. The divider and the master
+# both hang on the summing node, so at one supply and temperature that share follows I_sum alone.
 DC_BODY = """
 VDD vdd 0 {vdd}
 VCTRL vctrl 0 {centre}
@@ -37,6 +38,15 @@ Xbias vdd 0 isum vbn vbp talrin_bias
 .endc
 """
 
+# the control sweep runs at the middle code for the input stage's current, and at both end codes so
+# that the master's share is read over every summed current that the codes and the sweep reach
+SWEEP_CODES = (0, 32, 63)
+MIDDLE = 32
+
+# summed currents this far outside the DC points take the share of the nearest one; the input stage's
+# current differs by about 0.1 % between the end codes and the middle one, where it is read
+SHARE_REACH = 0.01
+
 
 class ModelError(ValueError):
     pass
@@ -52,19 +62,24 @@ def block_deck(body, header, netlist):
 
 
 def dc_steps(supply, codes=range(CODES), controls=CONTROL_SWEEP):
-    """Control lines: the codes at the centre voltage, then the control sweep at code 32."""
+    """Control lines: the codes at the centre voltage, then the control sweep at each sweep code."""
     lines = []
-    for code in codes:
+
+    def set_code(code):
         for bit in range(BITS):
             lines.append(f"alter vt{bit} dc = {supply if code >> bit & 1 else 0}")
+
+    for code in codes:
+        set_code(code)
         lines.append("op")
         lines.append(f'echo "code {code} $&i(vdac) $&i(vvi) $&i(vsteer) $&i(vdd)"')
-    for bit in range(BITS):
-        lines.append(f"alter vt{bit} dc = {supply if 32 >> bit & 1 else 0}")
-    for control in controls:
-        lines.append(f"alter vctrl dc = {control}")
-        lines.append("op")
-        lines.append(f'echo "control {control} $&i(vdac) $&i(vvi) $&i(vsteer) $&i(vdd)"')
+    for code in SWEEP_CODES:
+        set_code(code)
+        for control in controls:
+            lines.append(f"alter vctrl dc = {control}")
+            lines.append("op")
+            lines.append(f'echo "control {code} {control} $&i(vdac) $&i(vvi) $&i(vsteer) $&i(vdd)"')
+        lines.append(f"alter vctrl dc = {CENTRE}")
     return "\n".join(lines)
 
 
@@ -72,23 +87,32 @@ def dc_steps(supply, codes=range(CODES), controls=CONTROL_SWEEP):
 class Currents:
     """Block currents in amperes from the DC runs of the schematic blocks."""
     dac: np.ndarray
-    steered: np.ndarray
     supply: np.ndarray
     control: np.ndarray
     vi: np.ndarray
+    summed: np.ndarray
+    master: np.ndarray
 
     def vi_at(self, control):
         if not self.control[0] <= control <= self.control[-1]:
             raise ModelError(f"control {control} V lies outside the DC sweep")
         return float(np.interp(control, self.control, self.vi))
 
+    def share_at(self, summed):
+        low, high = self.summed[0], self.summed[-1]
+        if not low * (1 - SHARE_REACH) <= summed <= high * (1 + SHARE_REACH):
+            raise ModelError(f"summed current {summed * 1e6:.3f} uA lies outside the DC points, "
+                             f"{low * 1e6:.3f} to {high * 1e6:.3f} uA")
+        return float(np.interp(summed, self.summed, self.master / self.summed))
+
     def total(self, code, control):
+        """The NMOS master's current."""
         if not 0 <= code < CODES:
             raise ModelError(f"code {code} lies outside 0 to {CODES - 1}")
-        total = float(self.dac[code] + self.vi_at(control) - self.steered[code])
-        if not np.isfinite(total):
+        summed = float(self.dac[code] + self.vi_at(control))
+        if not np.isfinite(summed):
             raise ModelError(f"code {code} was not run at DC")
-        return total
+        return summed * self.share_at(summed)
 
 
 def read_currents(log_text, codes=range(CODES), controls=CONTROL_SWEEP):
@@ -98,27 +122,38 @@ def read_currents(log_text, codes=range(CODES), controls=CONTROL_SWEEP):
     found, swept = {}, {}
     for line in log_text.splitlines():
         fields = line.split()
-        if len(fields) != 6 or fields[0] not in ("code", "control"):
+        if not fields or (fields[0], len(fields)) not in (("code", 6), ("control", 7)):
             continue
         try:
-            key = float(fields[1])
-            values = [float(value) for value in fields[2:]]
+            key = tuple(float(field) for field in fields[1:-4])
+            values = [float(value) for value in fields[-4:]]
         except ValueError as error:
             raise ModelError(f"garbled current line: {line!r}") from error
         if not all(np.isfinite(values)):
             raise ModelError(f"current line not finite: {line!r}")
-        (found if fields[0] == "code" else swept)[key] = values
+        (found if fields[0] == "code" else swept)[key[0] if len(key) == 1 else key] = values
     if sorted(found) != sorted(wanted):
         raise ModelError(f"the DC run gave {len(found)} of {len(wanted)} codes")
-    if sorted(swept) != sorted(controls):
-        raise ModelError(f"the DC run gave {len(swept)} of {len(controls)} control points")
+    expected = sorted((float(code), float(control)) for code in SWEEP_CODES for control in controls)
+    if sorted(swept) != expected:
+        raise ModelError(f"the DC run gave {len(swept)} of {len(expected)} control points")
     by_code = np.full((CODES, 4), np.nan)
     for code, values in found.items():
         by_code[int(code)] = values
-    by_control = np.array([swept[control] for control in sorted(controls)])
+
+    # summed current and the master's share of it at every point
+    points = list(found.values()) + list(swept.values())
+    summed = np.array([dac + vi for dac, vi, _, _ in points])
+    master = np.array([dac + vi - steered for dac, vi, steered, _ in points])
+    if np.any(summed <= 0) or np.any(master <= 0) or np.any(master > summed):
+        raise ModelError("the DC run gave a summed current or a master's share outside 0 to 1")
+    order = np.argsort(summed)
+
     # the supply source's current flows into its positive node, so the blocks draw its negative
-    return Currents(dac=by_code[:, 0], steered=by_code[:, 2], supply=-by_code[:, 3], control=np.array(sorted(controls)),
-                    vi=by_control[:, 1])
+    sweep = sorted(controls)
+    return Currents(dac=by_code[:, 0], supply=-by_code[:, 3], control=np.array(sweep),
+                    vi=np.array([swept[(float(MIDDLE), control)][1] for control in sweep]),
+                    summed=summed[order], master=master[order])
 
 
 def block_currents(folder, header, netlist, supply, codes=range(CODES), controls=CONTROL_SWEEP):

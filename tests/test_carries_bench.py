@@ -27,8 +27,10 @@ def block_currents(dac, calls):
         calls.append((list(codes), list(controls)))
         kept = np.full(model.CODES, np.nan)
         kept[list(codes)] = dac[list(codes)]
-        return model.Currents(dac=kept, steered=np.where(np.isnan(kept), np.nan, 1e-6), supply=np.full(model.CODES, 4e-5),
-                              control=np.array(controls, float), vi=np.full(len(controls), 5e-6))
+        # the divider takes 1 uA of the summed current at every code that was run
+        summed = np.unique(dac[list(codes)] + 5e-6)
+        return model.Currents(dac=kept, supply=np.full(model.CODES, 4e-5), control=np.array(controls, float),
+                              vi=np.full(len(controls), 5e-6), summed=summed, master=summed - 1e-6)
     return run
 
 

@@ -181,8 +181,9 @@ class Linear:
     """Model stand-in: 300 MHz at code 0, 4 MHz a code."""
 
     def __init__(self):
-        self.currents = model.Currents(dac=np.linspace(5e-6, 20e-6, 64), steered=np.zeros(64), supply=np.zeros(64),
-                                       control=np.array([0.8, 0.9]), vi=np.array([1e-6, 1e-6]))
+        self.currents = model.Currents(dac=np.linspace(5e-6, 20e-6, 64), supply=np.zeros(64),
+                                       control=np.array([0.8, 0.9]), vi=np.array([1e-6, 1e-6]),
+                                       summed=np.array([1e-6, 1e-3]), master=np.array([1e-6, 1e-3]))
 
     def frequency(self, code):
         return 300.0 + 4 * code
@@ -216,8 +217,8 @@ def environment(monkeypatch, folder, supply="1.2"):
 
 def block_currents(dac_step=0.25e-6):
     dac = 8e-6 + dac_step * np.arange(64)
-    return model.Currents(dac=dac, steered=np.full(64, 1e-6), supply=np.full(64, 40e-6), control=np.array([0.8, 0.9]),
-                          vi=np.array([4e-6, 6e-6]))
+    return model.Currents(dac=dac, supply=np.full(64, 40e-6), control=np.array([0.8, 0.9]), vi=np.array([4e-6, 6e-6]),
+                          summed=np.array([1e-6, 1e-3]), master=np.array([0.9e-6, 0.9e-3]))
 
 
 TRUTH = model.RingCurve(f_max=1200.0, offset=1e-6, knee=25e-6)

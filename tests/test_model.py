@@ -6,14 +6,26 @@ import pytest
 from talrin import model
 
 
-def current_log(dac_step=0.2e-6, vi_slope=40e-6, steered=15e-6, drop_code=None):
+def share(summed):
+    """A divider that leaves the master 0.6 of 20 uA and 0.7 of 40 uA."""
+    return 0.5 + 5e3 * summed
+
+
+def current_line(kind, key, dac, vi):
+    steered = (dac + vi) * (1 - share(dac + vi))
+    return f"{kind} {key} {dac:.6e} {vi:.6e} {steered:.6e} {-50e-6 - dac:.6e}"
+
+
+def current_log(dac_step=0.2e-6, vi_slope=40e-6, drop_code=None, drop_control=None):
     lines = ["some ngspice banner", "code = 3"]
     for code in range(model.CODES):
-        if code == drop_code:
-            continue
-        lines.append(f"code {code} {10e-6 + dac_step * code:.6e} {13e-6:.6e} {steered:.6e} {-50e-6 - dac_step * code:.6e}")
-    for control in model.CONTROL_SWEEP:
-        lines.append(f"control {control} {16e-6:.6e} {13e-6 + vi_slope * (control - 0.85):.6e} {steered:.6e} -6e-05")
+        if code != drop_code:
+            lines.append(current_line("code", code, 10e-6 + dac_step * code, 13e-6))
+    for code in model.SWEEP_CODES:
+        for control in model.CONTROL_SWEEP:
+            if (code, control) != drop_control:
+                lines.append(current_line("control", f"{code} {control}", 10e-6 + dac_step * code,
+                                          13e-6 + vi_slope * (control - 0.85)))
     return "\n".join(lines) + "\n"
 
 
@@ -21,12 +33,41 @@ def test_read_currents_known_values():
     currents = model.read_currents(current_log())
     assert currents.dac[0] == pytest.approx(10e-6)
     assert currents.dac[63] == pytest.approx(10e-6 + 0.2e-6 * 63)
-    assert currents.supply[10] == pytest.approx(52e-6)
+    assert currents.supply[10] == pytest.approx(62e-6)
     assert currents.vi_at(0.90) == pytest.approx(15e-6)
     assert currents.vi_at(0.845) == pytest.approx(12.8e-6)
 
-    # total = dac + vi - steered at code 5 and 0.80 V
-    assert currents.total(5, 0.80) == pytest.approx(11e-6 + 11e-6 - 15e-6)
+    # the master's share of dac + vi at code 5 and 0.80 V, where no DC point lies
+    assert currents.total(5, 0.80) == pytest.approx(22e-6 * share(22e-6), rel=1e-6)
+    assert currents.total(63, 0.95) == pytest.approx(39.6e-6 * share(39.6e-6), rel=1e-6)
+
+
+def test_share_follows_the_summed_current_not_the_code():
+    # at code 5 and 0.80 V the divider steers 8.58 uA, where its current at 0.85 V is 9.12
+    currents = model.read_currents(current_log())
+    at_centre = 24e-6 * (1 - share(24e-6))
+    assert currents.total(5, 0.80) - (22e-6 - at_centre) == pytest.approx(0.54e-6, rel=0.02)
+
+
+def test_read_currents_refuses_a_missing_control_point():
+    with pytest.raises(model.ModelError, match="62 of 63 control points"):
+        model.read_currents(current_log(drop_control=(63, 0.9)))
+
+
+def test_share_refuses_a_current_outside_the_points():
+    currents = model.read_currents(current_log())
+    assert currents.share_at(19e-6 * 0.995) == pytest.approx(share(19e-6), rel=1e-6)
+    with pytest.raises(model.ModelError, match="outside the DC points"):
+        currents.share_at(18e-6)
+    with pytest.raises(model.ModelError, match="outside the DC points"):
+        currents.share_at(41e-6)
+
+
+def test_read_currents_refuses_a_share_over_one():
+    lines = [line for line in current_log().splitlines() if not line.startswith("code 9 ")]
+    lines.append(f"code 9 {11.8e-6:.6e} {13e-6:.6e} {-1e-6:.6e} -6e-05")
+    with pytest.raises(model.ModelError, match="outside 0 to 1"):
+        model.read_currents("\n".join(lines))
 
 
 def test_read_currents_refuses_a_missing_code():
@@ -88,9 +129,9 @@ def test_read_currents_of_some_codes_leaves_the_others_unrun():
     wanted = [7, 8, 48]
     lines = [line for line in current_log().splitlines()
              if not line.startswith("code ") or line.split()[1] in {str(code) for code in wanted}]
-    lines = [line for line in lines if not line.startswith("control ") or line.split()[1] == "0.85"]
+    lines = [line for line in lines if not line.startswith("control ") or line.split()[2] == "0.85"]
     currents = model.read_currents("\n".join(lines), wanted, [0.85])
-    assert currents.total(8, 0.85) == pytest.approx(10e-6 + 0.2e-6 * 8 + 13e-6 - 15e-6)
+    assert currents.total(8, 0.85) == pytest.approx(24.6e-6 * share(24.6e-6), rel=1e-6)
     with pytest.raises(model.ModelError, match="code 9 was not run"):
         currents.total(9, 0.85)
     with pytest.raises(model.ModelError, match="2 of 3 codes"):
@@ -99,9 +140,10 @@ def test_read_currents_of_some_codes_leaves_the_others_unrun():
 
 def test_dc_steps_run_only_the_codes_and_controls_asked_for():
     text = model.dc_steps(1.2, [7, 8], [0.85])
-    assert text.count("\nop\n") + text.startswith("op\n") == 3
     assert 'echo "code 7 ' in text and 'echo "code 8 ' in text and 'echo "code 9 ' not in text
-    assert 'echo "control 0.85 ' in text and 'echo "control 0.8 ' not in text
+    assert text.count("\nop\n") == 5
+    assert 'echo "control 32 0.85 ' in text and 'echo "control 0 0.85 ' in text and 'echo "control 63 0.85 ' in text
+    assert 'echo "control 32 0.8 ' not in text
 
 
 def test_model_rises_with_code_and_control():
@@ -110,9 +152,10 @@ def test_model_rises_with_code_and_control():
     assert vco.frequency(40) > vco.frequency(39)
     assert vco.frequency(20, 0.86) > vco.frequency(20, 0.84)
 
-    # 40 uA/V through the curve's slope at the centre current
-    centre = currents.total(20, 0.85)
-    assert vco.gain(20, 0.84, 0.86) == pytest.approx(vco.ring.slope(centre) * 40e-6, rel=1e-3)
+    # 40 uA/V into the summing node, of which the master takes d(I S(I))/dI, through the curve's slope
+    summed = 10e-6 + 0.2e-6 * 20 + 13e-6
+    master_gain = 40e-6 * (0.5 + 2 * 5e3 * summed)
+    assert vco.gain(20, 0.84, 0.86) == pytest.approx(vco.ring.slope(currents.total(20, 0.85)) * master_gain, rel=1e-3)
 
 
 # Model at a corner

@@ -12,8 +12,8 @@ RING = model.RingCurve(f_max=2e4, offset=0.0, knee=1e-3)
 
 def currents():
     dac = 15e-6 + DAC_STEP * np.arange(64)
-    return model.Currents(dac=dac, steered=np.zeros(64), supply=np.full(64, 40e-6), control=np.array([0.8, 0.9]),
-                          vi=np.array([0.0, 0.0]))
+    return model.Currents(dac=dac, supply=np.full(64, 40e-6), control=np.array([0.8, 0.9]), vi=np.array([0.0, 0.0]),
+                          summed=np.array([1e-6, 1e-3]), master=np.array([1e-6, 1e-3]))
 
 
 def environment(monkeypatch, folder, supply="1.2"):

@@ -82,7 +82,7 @@ With the divider in place of the sink, the step, the lower-half gain, the code r
 
 The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset. The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. The three planted faults were caught: the thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed monotonic at the carry from code 7 to 8.
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic. The extracted core reads 2.33 % (`sigma` row above), but the schematic runs have not been repeated on the divider cells (mismatch table below, of the cells with the sink), so the row stays open in `signoff/pending`. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, which reads 2.41 % (mismatch table below), and the extracted core 2.33 % (`sigma` row above). The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
 The `osc` bench starts from the DC operating point with one ring node kicked. The start-up from a supply ramp is the `core` deck's (below).
 
@@ -98,20 +98,21 @@ The `osc` bench starts from the DC operating point with one ring node kicked. Th
 
 ### Mismatch by device group
 
-These runs are of the cells with the headroom sink and have not been repeated on the divider cells. `python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the schematics of the cells as committed in 6a7c14a at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-26 (4 threads, 827 s of wall time, beside other runs). Budget is the design's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` estimate uses the master's measured gm/Id of 14.35 /V.
+`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the schematics of the divider cells of commit 89190d7 at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-26 (two workers, 2,438 s of ngspice, beside other runs). Budget is the plan's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` and `pmos` estimates use the measured gm/Id of the NMOS master (16.59 /V) and the PMOS diode (12.75 /V).
 
 | Group | Devices | Samples | Mean (MHz) | sigma/mean (%) | 90 % interval (%) | Share of variance (%) | Budget (%) | Estimate (%) |
-| dac | reference diode, DAC units and switches | 30 | 498.81 | 0.26 | 0.22 to 0.34 | 0.7 | 0.8 |  |
-| input | HV input, rsil, triode NMOS, PMOS mirror | 30 | 498.69 | 0.73 | 0.60 to 0.93 | 5.3 | 0.8 |  |
-| nmos | NMOS master against starving NMOS | 30 | 499.91 | 2.56 | 2.11 to 3.28 | 65.4 | 1.5 | 2.27 |
-| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 498.74 | 0.54 | 0.45 to 0.70 | 2.9 | 1.0 | 0.49 |
-| ring | ring switching pairs and buffer | 30 | 498.59 | 0.55 | 0.45 to 0.70 | 3.0 | 0.8 |  |
-| track | tracking sink | 30 | 498.12 | 1.51 | 1.25 to 1.93 | 22.8 |  |  |
-| flop | divide-by-two flop | 30 | 498.80 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
-| all | every device | 30 | 496.35 | 2.89 | 2.39 to 3.70 |  | 2.2 |  |
-| root sum of squares | groups above | | | 3.17 | | | | |
+|---|---|---|---|---|---|---|---|---|
+| dac | reference diode, DAC units and switches | 30 | 375.90 | 0.14 | 0.11 to 0.18 | 0.3 | 0.8 |  |
+| input | HV pair, rppd, reference and tail copies, PMOS mirror | 30 | 375.60 | 1.28 | 1.06 to 1.64 | 22.1 | 0.8 |  |
+| nmos | NMOS master against starving NMOS | 30 | 376.56 | 2.00 | 1.65 to 2.55 | 53.4 | 1.2 | 1.73 |
+| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 375.80 | 0.98 | 0.81 to 1.25 | 12.9 | 0.8 | 0.89 |
+| ring | ring switching pairs and buffer | 30 | 375.65 | 0.49 | 0.41 to 0.63 | 3.3 | 0.8 |  |
+| divide | proportional divider | 30 | 376.48 | 0.78 | 0.64 to 1.00 | 8.1 |  |  |
+| flop | divide-by-two flop | 30 | 375.84 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
+| all | every device | 30 | 375.13 | 2.41 | 1.99 to 3.08 |  | 2.2 |  |
+| root sum of squares | groups above | | | 2.73 | | | | |
 
-With every device's mismatch on, the schematics spread 2.89 %, under the specification's 3 % for the schematic, and the `osc` bench itself, run on the schematic with the same 30 seeds (`signoff sim ... osc --schematic --samples 30` on a scratch copy whose deck names the schematic's ring node and caps the step at 10 ps), read 2.905 %. The extracted core reads 2.66 % (`sigma` row above). The margin is small against the estimate's own spread: the groups' root sum of squares is 3.17 %, the 90 % interval of the all-device run is 2.39 to 3.70 %, and the previous cells read 3.21 % with the same seed numbers. Removing two base units shifted every later device's draw, so the two figures are two draws of one estimate. The NMOS master carries two thirds of the variance and the headroom sink a fifth (design notes, mismatch), and the row stays open in `signoff/pending`.
+With every device's mismatch on, the schematics spread 2.41 %, under the specification's 3 % for the schematic, and the extracted core reads 2.33 % (`sigma` row above). Both miss the plan's budget of 2.2 %. The NMOS master carries half the variance and the input stage a fifth: the master runs on the share of `isum` that the divider leaves it, about 9.5 uA at tt (design notes, mismatch). The budget stands in `signoff/pending` as `sigma_budget`.
 
 ### Crossings
 
