@@ -25,8 +25,9 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
 * The settled window ended by 65 ns at all five corners and by 49 ns at tt_1p20V_27C, where the
-* mismatch samples run, so 90 ns leaves room for a slow seed.
-tran 20p 90n
+* mismatch samples run, so 90 ns leaves room for a slow seed. Cap the step at 10 ps, because
+* without a cap the last step before 90 ns collapsed at ss_1p08V_100C and ff_1p08V_100C.
+tran 20p 90n 0 10p
 wrdata osc.txt v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
 echo vdd = $&supply > osc.params
 echo ramp_end = 0 >> osc.params

@@ -200,9 +200,9 @@ The sequence below counts the rising edges of ``ref_clk`` from the first one aft
 Results
 -------
 
-Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``signoff run signoff/talrin.toml --only spec``, carries from ``signoff sim ... carries --samples 30``), which simulated the drawn core after extraction with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, divider and bias at DC for the model. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, with the carry rows added from the ``carries`` run.
+Every figure in this section is from the run on commit ba2b428 of 2026-12-26 (``signoff run signoff/talrin.toml --only spec``), which simulated the drawn core after extraction with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, divider and bias at DC for the model. The swing row at ss_1p08V_100C and ff_1p08V_100C is from ``signoff sim signoff/talrin.toml osc`` with the bench's step capped at 10 ps on the same cells, because that run's last time step collapsed there. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, with the swing row added.
 
-.. list-table:: Results, run of commit 89190d7 (2026-12-26)
+.. list-table:: Results, run of commit ba2b428 (2026-12-26)
    :header-rows: 1
 
    * - Row
@@ -214,7 +214,7 @@ Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``
      - ff_1p32V_0C
    * - Tuning over 0.80 to 0.90 V at code 32 (MHz)
      - 35 to 100
-     - 58.6 (23.6)
+     - 58.8 (23.8)
      -
      -
      -
@@ -222,80 +222,80 @@ Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``
    * - Swing at the flop's clock pin, code 32 (%)
      - at least 90
      - 103.6 (13.6)
-     - 109.6 (19.6)
-     - 106.4 (16.4)
+     - 109.7 (19.7)
+     - 106.6 (16.6)
      - 103.3 (13.3)
      - 102.4 (12.4)
    * - Model at the picked code off 400 MHz (%)
      - at most 2
-     - 0.169 (1.831)
-     - 0.384 (1.616)
-     - 0.206 (1.794)
-     - 0.191 (1.809)
-     - 0.412 (1.588)
+     - 0.104 (1.896)
+     - 0.171 (1.829)
+     - 0.305 (1.695)
+     - 0.38 (1.62)
+     - 0.366 (1.634)
    * - Transistors at the picked code off 400 MHz (%)
      - at most 4
-     - 0.103 (3.897)
-     - 0.572 (3.428)
-     - 0.347 (3.653)
-     - 0.288 (3.712)
-     - 0.527 (3.473)
+     - 0.032 (3.968)
+     - 0.343 (3.657)
+     - 0.451 (3.549)
+     - 0.463 (3.537)
+     - 0.482 (3.518)
    * - Model against the transistors at the picked code (%)
      - at most 2
-     - 0.066 (1.934)
-     - 0.186 (1.814)
-     - 0.141 (1.859)
-     - 0.097 (1.903)
-     - 0.115 (1.885)
+     - 0.072 (1.928)
+     - 0.172 (1.828)
+     - 0.145 (1.855)
+     - 0.082 (1.918)
+     - 0.116 (1.884)
    * - Code 0 (MHz)
      - at most 360
-     - 250.1 (109.9)
-     - 250.0 (110.0)
-     - 256.1 (103.9)
-     - 355.7 (4.3)
-     - 271.1 (88.9)
+     - 249.8 (110.2)
+     - 257.9 (102.1)
+     - 247.8 (112.2)
+     - 337.2 (22.8)
+     - 271.3 (88.7)
    * - Code 63 (MHz)
      - at least 440
-     - 496.2 (56.2)
-     - 450.0 (10.0)
-     - 451.6 (11.6)
-     - 586.8 (146.8)
-     - 598.7 (158.7)
+     - 496.0 (56.0)
+     - 453.1 (13.1)
+     - 448.0 (8.0)
+     - 575.9 (135.9)
+     - 598.8 (158.8)
    * - Least step between codes (MHz)
      - at least 0
-     - 3.064 (3.064)
-     - 1.924 (1.924)
-     - 1.912 (1.912)
-     - 2.781 (2.781)
-     - 4.204 (4.204)
+     - 3.068 (3.068)
+     - 1.865 (1.865)
+     - 1.975 (1.975)
+     - 2.854 (2.854)
+     - 3.774 (3.774)
    * - Largest step between codes (MHz)
      - at most 8
-     - 4.98 (3.02)
-     - 4.904 (3.096)
-     - 4.457 (3.543)
-     - 4.719 (3.281)
-     - 6.084 (1.916)
+     - 4.979 (3.021)
+     - 4.803 (3.197)
+     - 4.512 (3.488)
+     - 4.897 (3.103)
+     - 6.088 (1.912)
    * - Gain, 0.80 to 0.85 V, picked code (MHz/V)
      - 350 to 1000
-     - 586.3 (236.3)
-     - 386.9 (36.9)
-     - 368.8 (18.8)
-     - 675.7 (324.3)
-     - 974.4 (25.6)
+     - 586.8 (236.8)
+     - 400.3 (50.3)
+     - 363.4 (13.4)
+     - 692.3 (307.7)
+     - 981.7 (18.3)
    * - Gain, 0.85 to 0.90 V, picked code (MHz/V)
      - 350 to 1000
-     - 563.4 (213.4)
-     - 363.3 (13.3)
+     - 566.9 (216.9)
+     - 368.7 (18.7)
      - 334.9 (-15.1), missed
-     - 619.2 (269.2)
-     - 938.9 (61.1)
+     - 642.3 (292.3)
+     - 950.5 (49.5)
    * - Least rise over a 10 mV control step (MHz)
      - at least 0
-     - 5.54 (5.54)
-     - 3.5 (3.5)
-     - 3.206 (3.206)
-     - 5.997 (5.997)
-     - 9.198 (9.198)
+     - 5.567 (5.567)
+     - 3.552 (3.552)
+     - 3.224 (3.224)
+     - 6.219 (6.219)
+     - 9.31 (9.31)
    * - Control-pin current at 0.90 V, 100 C and 1.32 V (pA)
      - at most 100
      - 8.9e-06 (100.0)
@@ -305,46 +305,46 @@ Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``
      - 8.9e-06 (100.0)
    * - Supply pushing, codes 0, picked and 63, 1.08 to 1.32 V (%)
      - at most 25
-     - 15.1 (9.9)
-     - 39.4 (-14.4), missed
-     - 16.0 (9.0)
-     - 20.8 (4.2)
-     - 15.2 (9.8)
+     - 14.8 (10.2)
+     - 36.8 (-11.8), missed
+     - 16.6 (8.4)
+     - 23.1 (1.9)
+     - 15.0 (10.0)
    * - Power at the picked code (uW)
      - at most 180
-     - 170.6 (9.4)
+     - 170.5 (9.5)
      -
      -
      -
      -
    * - Power at the picked code, stretch (uW)
      - at most 120
-     - 170.6 (-50.6), missed
+     - 170.5 (-50.5), missed
      -
      -
      -
      -
    * - Frequency sigma over mean from mismatch, code 32, 30 seeds
      - at most 0.03
-     - 0.0233 (0.0067)
+     - 0.02401 (0.00599)
      -
      -
      -
      -
    * - Phase noise at 1 MHz, estimate, stretch (dBc/Hz)
      - -110 to -85
-     - -76.0 (-9.0), missed
+     - -76.2 (-8.8), missed
      -
      -
      -
      -
    * - Counter against the transistors in one window, code 32 (count)
      - at most 1
-     - 0.466 (0.534)
-     - 0.471 (0.529)
-     - 0.121 (0.879)
-     - 0.125 (0.875)
-     - 0.614 (0.386)
+     - 0.383 (0.617)
+     - 0.156 (0.844)
+     - 0.271 (0.729)
+     - 0.684 (0.316)
+     - 0.67 (0.33)
    * - logic_bench
      - at most 0
      - 0 (0)
@@ -424,43 +424,43 @@ Every figure in this section is from the run on commit 89190d7 of 2026-12-26 (``
      - 81.5 (-71.5), missed
    * - Ring with both bias lines at the rails (MHz)
      - at least 700
-     - 1135.1 (435.1)
+     - 1135.2 (435.2)
      - 711.4 (11.4)
-     - 699.6 (-0.43), missed
-     - 1116.7 (416.7)
-     - 1695.2 (995.2)
+     - 699.6 (-0.39), missed
+     - 1116.8 (416.8)
+     - 1695.3 (995.3)
    * - Least step across the carries, 30 seeds (MHz)
      - at least 0
-     - 2.275 (2.275), worst of 30 seeds
+     - 2.271 (2.271), worst of 30 seeds
      -
      -
      -
      -
    * - Largest step across the carries, 30 seeds (MHz)
      - at most 8
-     - 5.138 (2.862), worst of 30 seeds
+     - 5.148 (2.852), worst of 30 seeds
      -
      -
      -
      -
    * - Lock point at 0 and 100 C after a trim at 27 C, inside the window by (mV)
      - at least 0
-     - -2.7 (-2.7), missed
-     - 41.9 (41.9)
-     - 41.9 (41.9)
-     - 8 (8)
-     - 42.0 (42.0)
+     - 17.4 (17.4)
+     - 24.4 (24.4)
+     - 24.4 (24.4)
+     - 27.8 (27.8)
+     - 38.8 (38.8)
    * - Bandwidth from vctrl to the NMOS line (MHz)
      - at least 20
-     - 27.7 (7.7)
-     - 41.4 (21.4)
-     - 31.0 (11.0)
-     - 28.1 (8.1)
-     - 29.5 (9.5)
+     - 27.6 (7.6)
+     - 43.0 (23.0)
+     - 30.0 (10.0)
+     - 27.2 (7.2)
+     - 29.4 (9.4)
 
-Over the five corners the code range runs from 250.0 to 355.7 MHz at code 0 and from 450.0 to 598.7 MHz at code 63, and the largest step between codes is 4.5 to 6.1 MHz. The gain at the picked code runs from 334.9 MHz/V (ss_1p08V_100C, upper half) to 974.4 MHz/V (ff_1p32V_0C, lower half), so at ss_1p08V_100C your loop sees an upper-half gain 4 % under 350 MHz/V. Pushing is the worst of code 0, the picked code and code 63. It reaches 39.4 % at code 0 at ss_1p08V_0C, while the picked code there moves 12.3 % and every other corner 15.1 to 20.8 %. These misses stand in ``signoff/pending``.
+Over the five corners the code range runs from 247.8 to 337.2 MHz at code 0 and from 448.0 to 598.8 MHz at code 63, and the largest step between codes is 4.5 to 6.1 MHz. The gain at the picked code runs from 334.9 MHz/V (ss_1p08V_100C, upper half) to 981.7 MHz/V (ff_1p32V_0C, lower half), so at ss_1p08V_100C your loop sees an upper-half gain 4 % under 350 MHz/V. Pushing is the worst of code 0, the picked code and code 63. It reaches 36.8 % at code 0 at ss_1p08V_0C, while the picked code there moves 12.2 % and every other corner 14.8 to 23.1 %. These misses stand in ``signoff/pending``.
 
-The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core. The specification states it on the schematic, where 30 seeds of every device's mismatch read 2.41 % at code 32 (``python3 -m talrin.mismatch`` on the cells of commit 89190d7, 2026-12-26). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 11.9 to 16.8 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
+The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core. The specification states it on the schematic, where 30 seeds of every device's mismatch read 2.41 % at code 32 (``python3 -m talrin.mismatch`` on the cells of commit 89190d7, 2026-12-26). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 11.6 to 17.1 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
 
 The counter logic passed its self-checking testbench and its reset test in Icarus, with no failure and no unknown output. The stock OpenROAD flow routed it with no violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate. Setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and hold slack 0.275 and 0.116 ns.
 
@@ -480,7 +480,7 @@ You can draw both plots from any sign-off run folder with ``python3 doc/plots.py
 Drift of a trimmed part over temperature
 ----------------------------------------
 
-The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (run of commit 89190d7, 2026-12-26, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
+The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (run of commit ba2b428, 2026-12-26, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
 
 .. list-table::
    :header-rows: 1
@@ -492,23 +492,23 @@ The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vct
      - Nearest distance inside the window (mV)
    * - tt, 1.20 V
      - 35
-     - 0.866
-     - 0.797
-     - -2.7
+     - 0.860
+     - 0.817
+     - 17.4
    * - ss, 1.08 V
-     - 40
-     - 0.858
-     - 0.854
-     - 41.9
+     - 39
+     - 0.853
+     - 0.876
+     - 24.4
    * - ff, 1.08 V
-     - 16
-     - 0.866
-     - 0.808
-     - 8.0
+     - 17
+     - 0.861
+     - 0.828
+     - 27.8
    * - ff, 1.32 V
-     - 21
-     - 0.858
-     - 0.843
-     - 42.0
+     - 22
+     - 0.852
+     - 0.861
+     - 38.8
 
-The lock point falls with temperature, by 69 mV from 0 to 100 C at tt and 58 mV at ff and 1.08 V, because the thick-oxide input's threshold falls faster than its thin-oxide twin's. A part trimmed at 27 C at tt needs 0.797 V at 100 C, 2.7 mV under the window, so leave the loop room to move the control voltage down to about 0.79 V, or trim near the temperature of use. The row stands in ``signoff/pending``.
+At tt the lock point falls 42 mV from 0 to 100 C, because the thick-oxide input's gate-source voltage falls a little faster than its thin-oxide twin's. At ss and 1.08 V it rises 22 mV, because the ring slows with temperature there. A part trimmed at 27 C keeps its lock point between 0.81 and 0.88 V from 0 to 100 C at these four process and supply points, and between 0.81 and 0.87 V at the crossings with wcs resistors and at ss and 1.32 V (design notes, crossings).

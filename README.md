@@ -36,29 +36,29 @@ Beside the macro you get its production trim procedure and the logic that it rea
 
 ## Results
 
-Every figure in this section is from one run on commit 89190d7: `signoff run signoff/talrin.toml --only spec` in the project's checkout on 2026-12-26, which ran the macro's rows at the five corners of the locked limits and left out the lock check and the planted faults (its verdict `SIGNOFF FAIL` only because the carry rows' bench still named the removed sink, which the same commit fixes). The carry rows are from `signoff sim signoff/talrin.toml carries --samples 30` on the same cells. The CI run of that commit repeats every row and the faults (run table below). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim`, `codes`, `supply` and `carries` benches also ran the schematics of the input stage, DAC, divider and bias at DC for the model, and the `mirror` and `tuning` benches run schematics only. `spec/values.csv` labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, with the two carry rows added from the `carries` run.
+Every figure in this section is from one run on commit ba2b428: `signoff run signoff/talrin.toml --only spec` in the project's checkout on 2026-12-26, which ran the macro's rows at the five corners of the locked limits and left out the lock check and the planted faults. That run ended `SIGNOFF FAIL` because the `osc` bench's last time step collapsed ("timestep too small" at 90 ns) at ss_1p08V_100C and ff_1p08V_100C, so the `function` row has no figure from it at those corners; the bench now caps its step at 10 ps, and the `function` figures there are from `signoff sim signoff/talrin.toml osc` with that cap on the same cells (2026-12-26). The CI run of the following commit repeats every row and the faults (run table below). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim`, `codes`, `supply` and `carries` benches also ran the schematics of the input stage, DAC, divider and bias at DC for the model, and the `mirror` and `tuning` benches run schematics only. `spec/values.csv` labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, with the `function` row added from the `osc` runs.
 
 | Row | Limit | Unit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
 |---|---|---|---|---|---|---|---|
-| function_tt | 35 to 100 | MHz | 58.6 (23.6) |  |  |  |  |
-| function | at least 90 | % | 103.6 (13.6) | 109.6 (19.6) | 106.4 (16.4) | 103.3 (13.3) | 102.4 (12.4) |
-| trim_model | at most 2 | % | 0.169 (1.831) | 0.384 (1.616) | 0.206 (1.794) | 0.191 (1.809) | 0.412 (1.588) |
-| trim_freq | at most 4 | % | 0.103 (3.897) | 0.572 (3.428) | 0.347 (3.653) | 0.288 (3.712) | 0.527 (3.473) |
-| model_agree | at most 2 | % | 0.066 (1.934) | 0.186 (1.814) | 0.141 (1.859) | 0.097 (1.903) | 0.115 (1.885) |
-| range_low | at most 360 | MHz | 250.1 (109.9) | 250.0 (110.0) | 256.1 (103.9) | 355.7 (4.3) | 271.1 (88.9) |
-| range_high | at least 440 | MHz | 496.2 (56.2) | 450.0 (10.0) | 451.6 (11.6) | 586.8 (146.8) | 598.7 (158.7) |
-| monotonic | at least 0 | MHz | 3.064 (3.064) | 1.924 (1.924) | 1.912 (1.912) | 2.781 (2.781) | 4.204 (4.204) |
-| step | at most 8 | MHz | 4.98 (3.02) | 4.904 (3.096) | 4.457 (3.543) | 4.719 (3.281) | 6.084 (1.916) |
-| kvco_low | 350 to 1000 | MHz/V | 586.3 (236.3) | 386.9 (36.9) | 368.8 (18.8) | 675.7 (324.3) | 974.4 (25.6) |
-| kvco_high | 350 to 1000 | MHz/V | 563.4 (213.4) | 363.3 (13.3) | 334.9 (-15.1), missed | 619.2 (269.2) | 938.9 (61.1) |
-| kvco_monotonic | at least 0 | MHz | 5.54 (5.54) | 3.5 (3.5) | 3.206 (3.206) | 5.997 (5.997) | 9.198 (9.198) |
+| function_tt | 35 to 100 | MHz | 58.8 (23.8) |  |  |  |  |
+| function | at least 90 | % | 103.6 (13.6) | 109.7 (19.7) | 106.6 (16.6) | 103.3 (13.3) | 102.4 (12.4) |
+| trim_model | at most 2 | % | 0.104 (1.896) | 0.171 (1.829) | 0.305 (1.695) | 0.38 (1.62) | 0.366 (1.634) |
+| trim_freq | at most 4 | % | 0.032 (3.968) | 0.343 (3.657) | 0.451 (3.549) | 0.463 (3.537) | 0.482 (3.518) |
+| model_agree | at most 2 | % | 0.072 (1.928) | 0.172 (1.828) | 0.145 (1.855) | 0.082 (1.918) | 0.116 (1.884) |
+| range_low | at most 360 | MHz | 249.8 (110.2) | 257.9 (102.1) | 247.8 (112.2) | 337.2 (22.8) | 271.3 (88.7) |
+| range_high | at least 440 | MHz | 496.0 (56.0) | 453.1 (13.1) | 448.0 (8.0) | 575.9 (135.9) | 598.8 (158.8) |
+| monotonic | at least 0 | MHz | 3.068 (3.068) | 1.865 (1.865) | 1.975 (1.975) | 2.854 (2.854) | 3.774 (3.774) |
+| step | at most 8 | MHz | 4.979 (3.021) | 4.803 (3.197) | 4.512 (3.488) | 4.897 (3.103) | 6.088 (1.912) |
+| kvco_low | 350 to 1000 | MHz/V | 586.8 (236.8) | 400.3 (50.3) | 363.4 (13.4) | 692.3 (307.7) | 981.7 (18.3) |
+| kvco_high | 350 to 1000 | MHz/V | 566.9 (216.9) | 368.7 (18.7) | 334.9 (-15.1), missed | 642.3 (292.3) | 950.5 (49.5) |
+| kvco_monotonic | at least 0 | MHz | 5.567 (5.567) | 3.552 (3.552) | 3.224 (3.224) | 6.219 (6.219) | 9.31 (9.31) |
 | ctrl_leak | at most 100 | pA | 8.9e-06 (100.0) | 8.86e-06 (100.0) | 8.86e-06 (100.0) | 8.9e-06 (100.0) | 8.9e-06 (100.0) |
-| pushing | at most 25 | % | 15.1 (9.9) | 39.4 (-14.4), missed | 16.0 (9.0) | 20.8 (4.2) | 15.2 (9.8) |
-| power | at most 180 | uW | 170.6 (9.4) |  |  |  |  |
-| power_stretch | at most 120 | uW | 170.6 (-50.6), missed |  |  |  |  |
-| sigma | at most 0.03 |  | 0.0233 (0.0067) |  |  |  |  |
-| phase_noise | -110 to -85 | dBc/Hz | -76.0 (-9.0), missed |  |  |  |  |
-| count_window | at most 1 | count | 0.466 (0.534) | 0.471 (0.529) | 0.121 (0.879) | 0.125 (0.875) | 0.614 (0.386) |
+| pushing | at most 25 | % | 14.8 (10.2) | 36.8 (-11.8), missed | 16.6 (8.4) | 23.1 (1.9) | 15.0 (10.0) |
+| power | at most 180 | uW | 170.5 (9.5) |  |  |  |  |
+| power_stretch | at most 120 | uW | 170.5 (-50.5), missed |  |  |  |  |
+| sigma | at most 0.03 |  | 0.02401 (0.00599) |  |  |  |  |
+| phase_noise | -110 to -85 | dBc/Hz | -76.2 (-8.8), missed |  |  |  |  |
+| count_window | at most 1 | count | 0.383 (0.617) | 0.156 (0.844) | 0.271 (0.729) | 0.684 (0.316) | 0.67 (0.33) |
 | logic_bench | at most 0 |  | 0 (0) |  |  |  |  |
 | logic_reset | at most 0 |  | 0 (0) |  |  |  |  |
 | flow_vco_period | at most 1 | ns | 1 (0) |  |  |  |  |
@@ -70,19 +70,19 @@ Every figure in this section is from one run on commit 89190d7: `signoff run sig
 | flow_hold_fast | at least 0 | ns | 0.1157 (0.1157) |  |  |  |  |
 | flow_routed | at most 0 |  | 0 (0) |  |  |  |  |
 | mirror | at most 10 | % | 58.7 (-48.7), missed | 28.1 (-18.1), missed | 43.6 (-33.6), missed | 68.9 (-58.9), missed | 81.5 (-71.5), missed |
-| ceiling | at least 700 | MHz | 1135.1 (435.1) | 711.4 (11.4) | 699.6 (-0.43), missed | 1116.7 (416.7) | 1695.2 (995.2) |
-| carry_monotonic | at least 0 | MHz | 2.275 (2.275), worst of 30 seeds |  |  |  |  |
-| carry_step | at most 8 | MHz | 5.138 (2.862), worst of 30 seeds |  |  |  |  |
-| trim_hold | at least 0 | mV | -2.7 (-2.7), missed | 41.9 (41.9) | 41.9 (41.9) | 8 (8) | 42.0 (42.0) |
-| tuning_bw | at least 20 | MHz | 27.7 (7.7) | 41.4 (21.4) | 31.0 (11.0) | 28.1 (8.1) | 29.5 (9.5) |
+| ceiling | at least 700 | MHz | 1135.2 (435.2) | 711.4 (11.4) | 699.6 (-0.39), missed | 1116.8 (416.8) | 1695.3 (995.3) |
+| carry_monotonic | at least 0 | MHz | 2.271 (2.271), worst of 30 seeds |  |  |  |  |
+| carry_step | at most 8 | MHz | 5.148 (2.852), worst of 30 seeds |  |  |  |  |
+| trim_hold | at least 0 | mV | 17.4 (17.4) | 24.4 (24.4) | 24.4 (24.4) | 27.8 (27.8) | 38.8 (38.8) |
+| tuning_bw | at least 20 | MHz | 27.6 (7.6) | 43.0 (23.0) | 30.0 (10.0) | 27.2 (7.2) | 29.4 (9.4) |
 
 Every transistor frequency of the `trim`, `codes` and `supply` benches comes from a settled window, the last two windows of eight periods of a run that agree within 0.2 %. The `codes` rows take the worse of the model's 64-code record and the transistors at codes 0 to 3, the four major carries and 60 to 63. The `supply` row takes the worst of code 0, the code that the procedure picks on the model, and code 63.
 
-With the divider in place of the sink, the step, the lower-half gain, the code range and the pushing at ff_1p08V_100C now hold at the five corners. Five rows stay open in `signoff/pending`. The upper-half gain at ss_1p08V_100C reads 334.9 MHz/V against 350, because the ring gains per master microamp 2.7 times more at ff_1p32V_0C than there, and a divider that steers harder at ff also steers harder at a higher supply. The pushing at code 0 at ss_1p08V_0C reads 39.4 %, because the divider's triodes are nearly off at 1.08 V there and conduct at 1.20 V. A part trimmed at 27 C at tt needs 0.797 V for 400 MHz at 100 C, 2.7 mV under the window. The ceiling at ss_1p08V_100C is 0.43 MHz short and the mirror row is unchanged. The design notes give the sizing runs of the divider and the input pair, the points that were tried and the limits that pull against each other.
+With the divider in place of the sink, the step, the lower-half gain, the code range and the pushing at ff_1p08V_100C hold at the five corners, and with the wider thin-oxide twin of the input pair a part trimmed at 27 C holds its lock point 17.4 to 38.8 mV inside the window at 0 and 100 C. The model now takes the divider's share of the summed current at every control voltage and agrees with the transistors within 0.23 % over the window at every corner (the worst held-out point of the `trim` bench reads 0.13 to 0.23 %). Four rows stay open in `signoff/pending`. The upper-half gain at ss_1p08V_100C reads 334.9 MHz/V against 350, because the ring gains per master microamp 2.7 times more at ff_1p32V_0C than there, and a divider that steers harder at ff also steers harder at a higher supply. The pushing at code 0 at ss_1p08V_0C reads 36.8 %, because the divider's triodes are nearly off at 1.08 V there and conduct at 1.20 V. The ceiling at ss_1p08V_100C is 0.39 MHz short, and the mirror row misses after four attempts. The design notes give the sizing runs of the divider and the input pair, the points that were tried and the limits that pull against each other.
 
 The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset. The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. The three planted faults were caught: the thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed monotonic at the carry from code 7 to 8.
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, which reads 2.41 % (mismatch table below), and the extracted core 2.33 % (`sigma` row above). The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, which reads 2.41 % (mismatch table below), and the extracted core 2.40 % (`sigma` row above). The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
 The `osc` bench starts from the DC operating point with one ring node kicked. The start-up from a supply ramp is the `core` deck's (below).
 
@@ -112,11 +112,11 @@ The `osc` bench starts from the DC operating point with one ring node kicked. Th
 | all | every device | 30 | 375.13 | 2.41 | 1.99 to 3.08 |  | 2.2 |  |
 | root sum of squares | groups above | | | 2.73 | | | | |
 
-With every device's mismatch on, the schematics spread 2.41 %, under the specification's 3 % for the schematic, and the extracted core reads 2.33 % (`sigma` row above). Both miss the plan's budget of 2.2 %. The NMOS master carries half the variance and the input stage a fifth: the master runs on the share of `isum` that the divider leaves it, about 9.5 uA at tt (design notes, mismatch). The budget stands in `signoff/pending` as `sigma_budget`.
+With every device's mismatch on, the schematics spread 2.41 %, under the specification's 3 % for the schematic, and the extracted core reads 2.40 % (`sigma` row above). Both miss the plan's budget of 2.2 %. The NMOS master carries half the variance and the input stage a fifth: the master runs on the share of `isum` that the divider leaves it, about 9.5 uA at tt (design notes, mismatch). The budget stands in `signoff/pending` as `sigma_budget`.
 
 ### Crossings
 
-ss at 1.08 V and 100 C and ff at 1.32 V and 0 C, where the earlier crossings found the ceiling 0.4 MHz short and the gain over 1000 MHz/V, are now corners, and the run above judges every row there. `make crossings` now runs ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners, with the `codes` and `trim` benches added to the shortest bench of each block. Its run of 2026-12-26, on the cells with the headroom sink (it has not been run on the divider cells), finished six of its eight crossings: ss at 1.32 V and 0 C holds, while the passive corners crossed with the process move code 0 past 360 MHz (wcs at tt and ff), code 63 under 440 MHz (bcs at both ss corners), the gain past its limits (bcs at tt and at ss, 100 C) and the lock point after a 27 C trim out of the window (both tt passive corners). The design notes give its table and the earlier crossings', and `signoff/pending` lists what misses.
+`make crossings` runs the shortest bench of each block, with the `codes` and `trim` benches, at ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners. Its run of 2026-12-26 on the divider cells with the narrower twin finished all eight crossings: the code range and the gain held at every one, while code 63 at ss, 1.32 V and 0 C ran at 430.5 MHz, under 440, and the lock point after a 27 C trim fell 4.0 to 7.7 mV under the window at three of them. With the wider twin those three crossings were run again: the lock point holds by 13.6 to 18.1 mV, and code 63 at ss, 1.32 V and 0 C reads 436.9 MHz, which stands in `signoff/pending`. The design notes give the table.
 
 ## Using it
 
