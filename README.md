@@ -154,21 +154,21 @@ make dac          # type out cells/talrin_dac.spice again from cells/gen_dac.py
 
 ## Run table
 
-ngspice analysis seconds on one thread, from the CI run of commit 89190d7 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26; `make runtime` on its build folder). The machine ran eight simulations at a time. Each code of the `codes` and `supply` benches and each point of the `trim` bench is its own ngspice process, and the longest single process was the count window at ff_1p32V_0C, 515 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice. The rows of the macro took 3,189 s of wall time in `signoff run`.
+ngspice analysis seconds on one thread, from the CI run of commit 91a96ca (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26, 20:55 to 22:26; `make runtime` on its build folder). The machine ran eight simulations at a time. Each code of the `codes` and `supply` benches and each point of the `trim` bench is its own ngspice process, and the longest single process was the count window at ff_1p32V_0C, 488 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice. The rows of the macro took 3,172 s of wall time in `signoff run` and the three faults 2,145 s.
 
 | Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
 |---|---|---|---|---|---|
-| `osc` | 111 | 100 | 98 | 116 | 106 |
-| `osc`, 30 mismatch samples | 1531 |  |  |  |  |
-| `tune` | 228 |  |  |  |  |
-| `codes` | 879 | 734 | 690 | 744 | 874 |
-| `carries`, 30 mismatch samples | 5813 |  |  |  |  |
-| `count` | 464 | 464 | 441 | 469 | 515 |
-| `supply` | 748 | 620 | 689 | 812 | 718 |
-| `leak` (at 100 C and 1.32 V) | under 1 | 1 | 1 | 1 | under 1 |
-| `trim` | 926 | 1132 | 1096 | 1082 | 1617 |
-| `ceiling` | 54 | 54 | 61 | 57 | 65 |
+| `osc` | 82 | 77 | 77 | 84 | 85 |
+| `osc`, 30 mismatch samples | 2392 |  |  |  |  |
+| `tune` | 103 |  |  |  |  |
+| `codes` | 787 | 626 | 638 | 686 | 791 |
+| `carries`, 30 mismatch samples | 5682 |  |  |  |  |
+| `count` | 443 | 441 | 424 | 467 | 488 |
+| `supply` | 742 | 617 | 635 | 740 | 651 |
+| `leak` (at 100 C and 1.32 V) | 1 | 1 | under 1 | 1 | 1 |
+| `trim` | 740 | 988 | 980 | 1394 | 1413 |
+| `ceiling` | 53 | 55 | 53 | 55 | 60 |
 | `mirror` | under 1 | under 1 | under 1 | under 1 | under 1 |
-| `tuning` | under 1 | under 1 | under 1 | under 1 | under 1 |
+| `tuning` | under 1 | under 1 | under 1 | under 1 | 1 |
 
-The total is 24,114 s, against 23,570 s in the CI run of commit 50d77d8. The count window that opens once the ring has settled cut the `count` bench from about 640 to about 470 s a corner, and the 90 ns `osc` run cut its 30 samples from 2,168 to 1,531 s. The `carries` bench now fits a ring curve to three settled transients of each sample's extracted core, which took 5,813 s against 4,887 s for the eight carry codes on transistors, and the `codes` bench runs the transistors at codes 0 to 3 and 60 to 63 as well. The trim and supply benches, 9,440 s together, are the largest item left.
+The total is 23,554 s, against 24,114 s in the CI run of commit 89190d7. The `osc` bench now caps its step at 10 ps, which raised its 30 samples from 1,531 to 2,392 s, and the `trim` bench at tt_1p20V_27C fell from 926 to 740 s. The `carries` bench fits a ring curve to three settled transients of each sample's extracted core (5,682 s), and the trim and supply benches, 8,900 s together, are the largest item left.
