@@ -15,6 +15,9 @@ SKIP = 3e-9
 # because the lowest codes at the fast corners settle slowest (75 to 100 ns at code 0).
 STOPS = (50, 70, 100, 140, 200, 280)
 
+# The extracted core flattens the ring's nodes, so the kicked node has two names.
+KICK = {"extracted": "xdut.xcore.xring_n1", "schematic": "xdut.xcore.xring.n1"}
+
 # End every run 7 ps past its length, off the 20 ps grid. At the slow corners most steps are capped at
 # 20 ps, and a stop time on that grid left a last step of 2.5e-23 s, which ngspice refused as
 # 'timestep too small' (code 0 at ss_1p08V_0C, 100 ns; 100.007 ns ran).
@@ -25,13 +28,22 @@ def progress(text):
     print(f"codes: {text}", file=sys.stderr, flush=True)
 
 
-def body(code, level, control, stop, text=None):
+def body(code, level, control, stop, text=None, view="extracted"):
     """The deck's body for one point: no title, no fixture include, no .end."""
     text = DECK.read_text() if text is None else text
     if len(POINT_LINE.findall(text)) != 1:
         raise spice.SimulationError(f"{DECK.name}: needs one '.param code=N level=V control=V stop=T' line")
+    kick = f".ic v({KICK['extracted']})=0"
+    if text.count(kick) != 1:
+        raise spice.SimulationError(f"{DECK.name}: needs one '{kick}' line")
     line = f".param code={code} level={level:g} control={control:g} stop={stop + STOP_OFFSET:g}n"
-    return spice.deck_body(POINT_LINE.sub(line, text))
+    text = POINT_LINE.sub(line, text).replace(kick, f".ic v({KICK[view]})=0")
+    return spice.deck_body(text)
+
+
+def view(netlist):
+    """Which view of the core the sign-off netlist holds: its extraction, or the schematics of its blocks."""
+    return "extracted" if "talrin_core" in spice.defined_cells(Path(netlist).read_text()) else "schematic"
 
 
 class Points:
@@ -51,7 +63,8 @@ class Points:
         """Run one point and return its clock record."""
         clock = self.folder / "clock.txt"
         clock.unlink(missing_ok=True)
-        spice.run(spice.deck(body(code, level, control, stop), self.header, self.netlist), self.folder, name)
+        text = body(code, level, control, stop, view=view(self.netlist))
+        spice.run(spice.deck(text, self.header, self.netlist), self.folder, name)
         if not clock.is_file():
             raise measure.MeasureError(f"{name}: ngspice wrote no clock record")
         clock.rename(self.folder / f"{name}.txt")

@@ -25,8 +25,7 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STANDARD_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FLOP = "sg13g2_dfrbp_1"
 
-SUPPLY = 1.2
-TEMPERATURE = 27
+TYPICAL = "tt_1p20V_27C"
 CONTROL = 0.85
 CODE = 32
 BITS = 6
@@ -55,6 +54,22 @@ GROUPS = {
     "ring": ("ring switching pairs and buffer", {"talrin_stage": {"xmp", "xmn"}, "talrin_buffer": ALL}),
     "divide": ("proportional divider", {"talrin_divide": ALL}),
     "flop": ("divide-by-two flop", {FLOP: ALL}),
+}
+
+# finer split of the same devices, to find which of a group's devices carry its spread
+PARTS = {
+    "dac": GROUPS["dac"],
+    "input_pair": ("HV input, thin-oxide twin and their degeneration", {"talrin_vi": {"xmi1", "xmi2", "xrd"}}),
+    "input_tail": ("tail copy, tail diode and the two sinks", {"talrin_vi": {"xmt", "xmsd", "xms1", "xms2"}}),
+    "input_reference": ("reference copy, its resistor and filter", {"talrin_vi": {"xmv", "xrv", "xcv"}}),
+    "input_mirror": ("PMOS diode and mirror into isum", {"talrin_vi": {"xmpd", "xmpm"}}),
+    "master": ("NMOS master and its gate line", {"talrin_bias": {"xmnm", "xrg"}}),
+    "starving_nmos": ("starving NMOS", {"talrin_stage": {"xmns"}}),
+    "pmos": GROUPS["pmos"],
+    "ring": GROUPS["ring"],
+    "steering": ("divider's steering diode", {"talrin_divide": {"xmd"}}),
+    "degeneration": ("divider's triodes and resistor", {"talrin_divide": {"xmr0", "xmr1", "xrd"}}),
+    "flop": GROUPS["flop"],
 }
 ROLES = {
     "master": ("talrin_bias", "xmnm"), "starving_nmos": ("talrin_stage", "xmns"), "copy": ("talrin_bias", "xmnc"),
@@ -247,20 +262,47 @@ def spice_options():
         return tomllib.load(handle).get("spice", {}).get("options", "")
 
 
-def header(seed, options):
-    """The sign-off header of a mismatch sample at tt_1p20V_27C."""
+class Corner(NamedTuple):
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners(path=ROOT / "signoff" / "talrin.limits.toml"):
+    """The locked corners by name."""
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    found = {}
+    for entry in entries:
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          *(entry.get(kind, "typ") for kind in ("res", "cap", "hbt")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise NetlistError(f"{path}: a corner entry lacks or garbles {error}") from None
+    if not found:
+        raise NetlistError(f"{path}: no corners")
+    return found
+
+
+def header(seed, options, corner):
+    """The sign-off header of one mismatch sample at a corner."""
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
     return "\n".join([
-        f"* run at tt, {SUPPLY} V, {TEMPERATURE} C, mismatch seed {seed}",
-        f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt_mismatch",
-        f".lib {MODELS / 'cornerMOShv.lib'} mos_tt_mismatch",
-        f".lib {MODELS / 'cornerRES.lib'} res_typ_mismatch",
-        f".lib {MODELS / 'cornerCAP.lib'} cap_typ_mismatch",
-        f".lib {MODELS / 'cornerHBT.lib'} hbt_typ_mismatch",
-        f".lib {MODELS / 'cornerDIO.lib'} dio_tt",
+        f"* run at {corner.name}, mismatch seed {seed}",
+        f".lib {MODELS / 'cornerMOSlv.lib'} mos_{corner.process}_mismatch",
+        f".lib {MODELS / 'cornerMOShv.lib'} mos_{corner.process}_mismatch",
+        f".lib {MODELS / 'cornerRES.lib'} res_{corner.res}_mismatch",
+        f".lib {MODELS / 'cornerCAP.lib'} cap_{corner.cap}_mismatch",
+        f".lib {MODELS / 'cornerHBT.lib'} hbt_{corner.hbt}_mismatch",
+        f".lib {MODELS / 'cornerDIO.lib'} dio_{diode}",
         f".include {MODELS / 'sg13g2_bondpad.lib'}",
         f".option seed={seed} {options}",
-        f".temp {TEMPERATURE}",
-        f".param vdd={SUPPLY}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
     ]) + "\n"
 
 
@@ -281,6 +323,7 @@ class Setup(NamedTuple):
     flop_path: Path
     options: str
     cells: str
+    corner: Corner
 
 
 @dataclass(eq=False)
@@ -299,14 +342,14 @@ def simulate(run, setup):
     for stale in ("clock.txt", "bias.params"):
         (run.folder / stale).unlink(missing_ok=True)
     header_path = run.folder / "header.spice"
-    header_path.write_text(header(run.seed, setup.options))
+    header_path.write_text(header(run.seed, setup.options, setup.corner))
     text = spice.deck(body(run.probe, run.operating_point), header_path, setup.flop_path)
 
     # cells/ may change while the runs go on, and a sample of another netlist would pass unseen.
     if setup.cells not in text:
         raise NetlistError(f"{run.folder}: cells/ changed since the run began")
     spice.run(switch_off(text, run.kept), run.folder, "run")
-    return post.clock_frequency(measure.read_wave(run.folder / "clock.txt"), SUPPLY / 2, SKIP, PERIODS)
+    return post.clock_frequency(measure.read_wave(run.folder / "clock.txt"), setup.corner.vdd / 2, SKIP, PERIODS)
 
 
 def run_all(runs, setup, jobs, done=0, total=None):
@@ -399,10 +442,13 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="folder for the decks, logs and waveforms, a subfolder a run")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--samples", type=int, default=SAMPLES, help="seeds 1 to this, for a quick look")
+    parser.add_argument("--corner", default=TYPICAL, help="a corner of the locked limits")
+    parser.add_argument("--parts", action="store_true", help="split the input stage, master and divider groups")
     arguments = parser.parse_args(argv)
     if arguments.samples < 2:
         parser.error("--samples must be at least 2 for a sigma")
     seeds = range(1, arguments.samples + 1)
+    groups = PARTS if arguments.parts else GROUPS
     folder = arguments.folder.resolve()
     started = time.monotonic()
 
@@ -412,20 +458,24 @@ def main(argv=None):
     (folder / "spice" / ".spiceinit").write_text(spice_init())
     os.environ["SPICE_USERINIT_DIR"] = str(folder / "spice")
     try:
+        known = corners()
+        if arguments.corner not in known:
+            raise NetlistError(f"no corner {arguments.corner}; the locked corners are {', '.join(known)}")
+        corner = known[arguments.corner]
         options = spice_options()
         flop_path = folder / "flop.spice"
         flop_path.write_text(flop_netlist(STANDARD_CELLS))
-        setup = Setup(flop_path, options, spice.flatten(ROOT / "cells" / "talrin.spice", set()))
+        setup = Setup(flop_path, options, spice.flatten(ROOT / "cells" / "talrin.spice", set()), corner)
 
         # check the groups against the whole deck
         header_path = folder / "header.spice"
-        header_path.write_text(header(1, options))
+        header_path.write_text(header(1, options, corner))
         text = spice.deck(body(), header_path, flop_path)
         if setup.cells not in text:
             raise NetlistError("cells/ changed while the set-up was written")
         found = devices(text)
-        check_groups(found, GROUPS)
-        progress(f"{len(found)} kit devices in {len(GROUPS)} groups")
+        check_groups(found, groups)
+        progress(f"{len(found)} kit devices in {len(groups)} groups, at {corner.name}")
         sizes = {role: device_size(text, cell, name) for role, (cell, name) in ROLES.items()}
     except (NetlistError, OSError, tomllib.TOMLDecodeError) as error:
         progress(f"error: {error}")
@@ -456,9 +506,9 @@ def main(argv=None):
         "vbp_high": f"IPROBE xdut.xcore.vbp 0 {STEP * bias['pmos_ids']:.6e}",
     }
     runs = [Run(f"probe_{name}", 1, folder / f"probe_{name}", (), probe=line) for name, line in probes.items()]
-    everything = tuple(members for label, members in GROUPS.values())
-    for group in [*GROUPS, "all"]:
-        kept = everything if group == "all" else (GROUPS[group][1],)
+    everything = tuple(members for label, members in groups.values())
+    for group in [*groups, "all"]:
+        kept = everything if group == "all" else (groups[group][1],)
         runs += [Run(group, seed, folder / group / f"sample_{seed:02d}", kept) for seed in seeds]
 
     # run them four at a time
@@ -479,7 +529,7 @@ def main(argv=None):
         estimate, current = {}, {}
 
     # take each group's spread, none for a group with a failed run
-    order = [*GROUPS, "all"]
+    order = [*groups, "all"]
     ratios, means, counts, lost = {}, {}, {}, {}
     for group in order:
         values = [results[run] for run in runs if run.group == group and run in results]
@@ -487,15 +537,15 @@ def main(argv=None):
         lost[group] = sum(1 for run in failures if run.group == group)
         if not lost[group]:
             means[group], ratios[group] = spread(values)
-    complete = all(group in ratios for group in GROUPS)
-    squares = sum(ratios[group] ** 2 for group in GROUPS) if complete else 0.0
+    complete = all(group in ratios for group in groups)
+    squares = sum(ratios[group] ** 2 for group in groups) if complete else 0.0
 
     # print one row per group
     print("| Group | Devices | Samples | Mean (MHz) | sigma/mean (%) | 90 % interval (%) | Share of variance (%) "
           "| Budget (%) | Estimate (%) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for group in order:
-        label = "every device" if group == "all" else GROUPS[group][0]
+        label = "every device" if group == "all" else groups[group][0]
         budget = f"{BUDGET_PCT[group]:.1f}" if group in BUDGET_PCT else ""
         guess = f"{estimate[group] * 100:.2f}" if group in estimate else ""
         if lost[group]:

@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from signals import settling_wave
 from talrin import codes_bench, measure, model, post, spice
 
 DECK = """* Talrin frequency at one code, supply and control voltage
@@ -13,21 +14,12 @@ DECK = """* Talrin frequency at one code, supply and control voltage
 .csparam stop={stop}
 .include $ROOT/benches/fixture.spice
 VDD vdd 0 {level}
+.ic v(xdut.xcore.xring_n1)=0
 .control
 tran 20p $&stop
 .endc
 .end
 """
-
-
-# Synthetic clock records
-
-def settling_wave(stop_ns, final_hz, excess=0.06, tau=15e-9, step=20e-12):
-    """A rail-to-rail clock whose frequency starts high by excess and decays onto final_hz."""
-    time = np.arange(0.0, stop_ns * 1e-9, step)
-    cycles = final_hz * (time + excess * tau * (1 - np.exp(-time / tau)))
-    clock = 0.6 + 0.6 * np.clip(1.5 * np.sin(2 * np.pi * cycles + 0.3), -1, 1)
-    return {"time": time, "v(clk)": clock}
 
 
 class FakeRuns(codes_bench.Points):
@@ -82,6 +74,27 @@ def test_body_refuses_a_deck_without_its_point_line():
 def test_body_refuses_a_deck_with_two_point_lines():
     with pytest.raises(spice.SimulationError, match="needs one"):
         codes_bench.body(0, 1.2, 0.85, 50, DECK.replace(".csparam", ".param code=1 level=1 control=1 stop=1n\n.csparam"))
+
+
+def test_body_refuses_a_deck_without_its_kick():
+    with pytest.raises(spice.SimulationError, match="xring_n1"):
+        codes_bench.body(0, 1.2, 0.85, 50, DECK.replace(".ic v(xdut.xcore.xring_n1)=0\n", ""))
+
+
+def test_body_kicks_the_node_of_the_view():
+    assert ".ic v(xdut.xcore.xring_n1)=0" in codes_bench.body(0, 1.2, 0.85, 50, DECK).splitlines()
+    text = codes_bench.body(0, 1.2, 0.85, 50, DECK, view="schematic")
+    assert ".ic v(xdut.xcore.xring.n1)=0" in text.splitlines()
+    assert "xring_n1" not in text
+
+
+def test_view_follows_the_netlist(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt talrin_core vdd vss\n.ends\n.subckt talrin_buffer vdd vss in out\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt talrin_vi vdd vss vctrl iref isum\n.ends\n* talrin_core comes later\n")
+    assert codes_bench.view(extracted) == "extracted"
+    assert codes_bench.view(schematic) == "schematic"
 
 
 def test_committed_deck_drives_every_bit_of_every_code():

@@ -148,12 +148,65 @@ def test_flop_netlist_takes_one_cell(tmp_path):
                                            ".ends sg13g2_dfrbp_1\n")
 
 
+TYPICAL = mismatch.Corner("tt_1p20V_27C", "tt", 1.2, 27)
+FAST_COLD = mismatch.Corner("ff_1p32V_0C", "ff", 1.32, 0, "bcs", "bcs", "bcs")
+
+
 def test_header_uses_the_mismatch_libraries_and_seed():
-    text = mismatch.header(7, "method=gear reltol=1e-3")
+    text = mismatch.header(7, "method=gear reltol=1e-3", TYPICAL)
     assert "cornerMOSlv.lib mos_tt_mismatch" in text
     assert "cornerMOShv.lib mos_tt_mismatch" in text
     assert "cornerRES.lib res_typ_mismatch" in text
+    assert "cornerDIO.lib dio_tt" in text
     assert ".option seed=7 method=gear reltol=1e-3" in text.splitlines()
+    assert ".temp 27" in text.splitlines()
+    assert ".param vdd=1.2" in text.splitlines()
+
+
+def test_header_takes_the_corner():
+    text = mismatch.header(3, "", FAST_COLD)
+    lines = text.splitlines()
+    assert any(line.endswith("cornerMOSlv.lib mos_ff_mismatch") for line in lines)
+    assert any(line.endswith("cornerRES.lib res_bcs_mismatch") for line in lines)
+    assert any(line.endswith("cornerCAP.lib cap_bcs_mismatch") for line in lines)
+    assert any(line.endswith("cornerDIO.lib dio_ff") for line in lines)
+    assert ".temp 0" in lines
+    assert ".param vdd=1.32" in lines
+    assert "tt" not in text.replace("ff_1p32V_0C", "")
+
+
+def test_corners_reads_the_locked_corners():
+    found = mismatch.corners()
+    assert list(found) == ["tt_1p20V_27C", "ss_1p08V_0C", "ss_1p08V_100C", "ff_1p08V_100C", "ff_1p32V_0C"]
+    assert found["tt_1p20V_27C"] == TYPICAL
+    assert found["ff_1p32V_0C"] == FAST_COLD
+    assert found["ss_1p08V_100C"].res == "wcs"
+
+
+def test_corners_refuses_an_entry_without_a_supply(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises(NetlistError, match="vdd"):
+        mismatch.corners(path)
+
+
+def test_corners_refuses_a_file_without_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "models"\n')
+    with pytest.raises(NetlistError, match="no corners"):
+        mismatch.corners(path)
+
+
+def test_parts_split_the_same_devices_as_the_groups():
+    def members(groups):
+        return {(cell, name) for label, cells in groups.values() for cell, names in cells.items()
+                for name in (names if names != mismatch.ALL else ["*"])}
+
+    coarse = members(mismatch.GROUPS)
+    fine = members(mismatch.PARTS)
+    assert {"talrin_vi", "talrin_divide"} == {cell for cell, name in fine - coarse}
+    assert {("talrin_vi", "*"), ("talrin_divide", "*")} == coarse - fine
+    assert len(mismatch.PARTS) > len(mismatch.GROUPS)
 
 
 def test_body_sets_code_32():
@@ -217,3 +270,10 @@ def test_estimates_split_shared_and_stage_devices():
     assert estimate["nmos"] == pytest.approx(math.hypot(0.6 * nmos_device, 0.4 * nmos_device / 2))
     assert estimate["pmos"] == pytest.approx(
         math.sqrt((0.2 * nmos_device) ** 2 + (0.2 * pmos_device) ** 2 + (0.2 * pmos_device / 2) ** 2))
+
+
+@pytest.mark.parametrize("groups", [mismatch.GROUPS, mismatch.PARTS], ids=["groups", "parts"])
+def test_groups_partition_the_committed_cells(groups):
+    text = mismatch.spice.flatten(mismatch.ROOT / "cells" / "talrin.spice", set())
+    text += mismatch.flop_netlist(mismatch.STANDARD_CELLS)
+    mismatch.check_groups(mismatch.devices(text), groups)
