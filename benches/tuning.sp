@@ -50,6 +50,10 @@ XS13 vdd 0 vbn vbp 0 out13 talrin_stage
 
 .control
 
+* keep the headroom in the constant plot, which outlives each operating point
+let vi_headroom_mv = 1e3
+let point_mv = 1e3
+
 * pin capacitance from the pin current at 1 MHz
 ac lin 1 1meg 1meg
 let ctrl_cap_pf = -imag(i(vctrl))/(2*pi*1e6)*1e12
@@ -98,6 +102,25 @@ if bw_ring_hz > 0
 else
   echo tuning: no -3 dB crossing of both lines together below 10 GHz
 end
+* Least Vds - Vdsat of the input stage's devices over the control window, from the PSP
+* operating point. XCV is left out, since it is a gate capacitor with no channel current.
+foreach control 0.80 0.85 0.90
+  alter vctrl dc = $control
+  op
+  let point_mv = 1e3
+  foreach device xmv.nsg13_lv_pmos[vsat] xmt.nsg13_lv_pmos[vsat] xmsd.nsg13_lv_nmos[vsat] xms1.nsg13_lv_nmos[vsat] xms2.nsg13_lv_nmos[vsat] xmi1.nsg13_hv_nmos[vsat] xmi2.nsg13_lv_nmos[vsat] xmpd.nsg13_lv_pmos[vsat] xmpm.nsg13_lv_pmos[vsat]
+    let margin_mv = @n.xvi.$device*1e3
+    if margin_mv < point_mv
+      let point_mv = margin_mv
+      set point_device = $device
+    end
+  end
+  echo tuning: least Vds - Vdsat of the input stage at $control V: $&point_mv mV, $point_device
+  if point_mv < vi_headroom_mv
+    let vi_headroom_mv = point_mv
+  end
+end
+echo vi_headroom_mv = $&vi_headroom_mv
 rusage time
 .endc
 .end
