@@ -35,9 +35,13 @@ budget: requirements
 crossings: requirements layout
 	$(PYTHON) -m talrin.crossings build/crossings
 
-# drawn core, its GDS, the schematic for LVS and the layout picture
+# drawn core, its GDS, the schematic for LVS and the layout picture (PNG= for none), then Magic's
+# extraction with its parallel fingers merged, the netlist that the sign-off simulates
+PNG ?= doc/talrin_core_layout.png
 layout:
-	$(PYTHON_EXE) layout/talrin_core.py
+	$(PYTHON_EXE) layout/talrin_core.py --png '$(PNG)'
+	$(SIGNOFF) extract layout/extract.toml talrin_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/talrin_core.spice build/extracted/talrin_core_merged.spice
 
 # the kit's latch-up tie distance and wide-metal spacing, measured on the drawn core
 rules: layout

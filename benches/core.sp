@@ -16,7 +16,9 @@ VT3 trim3_source 0 0
 VT4 trim4_source 0 0
 ET5 trim5_source 0 vdd 0 1
 
-* Run for 400 ns: the extracted core's frequency had not settled to 0.2 % by 200 ns.
+* Run for 400 ns. The swing is read from the first two windows that agree within 0.2 %, which begin
+* 130 to 190 ns into the run, at the frequency's peak; the frequency then falls by 15 to 25 % over the
+* next microsecond while the input pair's filtered reference settles (signoff/pending).
 * Cap the step at 50 ps: without a cap the extracted run stopped at its final time point with "timestep too small".
 .control
 set wr_singlescale

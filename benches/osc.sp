@@ -24,10 +24,13 @@ ET5 trim5_source 0 vdd 0 1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
-* The settled window ended by 65 ns at all five corners and by 49 ns at tt_1p20V_27C, where the
-* mismatch samples run, so 90 ns leaves room for a slow seed. Cap the step at 10 ps, because
-* without a cap the last step before 90 ns collapsed at ss_1p08V_100C and ff_1p08V_100C.
-tran 20p 90n 0 10p
+* The post takes the first two windows of eight periods that agree within 0.2 %. At tt_1p20V_27C,
+* where the mismatch samples run, 75 ns held three windows, and 13 of 30 samples found no such pair
+* in them (one with its last two 0.225 % apart); 90 ns had found one in every sample, and 100 ns
+* holds four windows at every corner. Steps of 20 ps read
+* the frequency within 0.14 % of steps of 10 ps (code 32 at tt_1p20V_27C). End 7 ps off the 20 ps
+* grid: a stop time on it left a last step that collapsed, at ss_1p08V_100C and ff_1p08V_100C.
+tran 20p 100.007n
 wrdata osc.txt v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbp) i(vdd)
 echo vdd = $&supply > osc.params
 echo ramp_end = 0 >> osc.params

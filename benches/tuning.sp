@@ -108,7 +108,7 @@ foreach control 0.80 0.85 0.90
   alter vctrl dc = $control
   op
   let point_mv = 1e3
-  foreach device xmv.nsg13_lv_pmos[vsat] xmt.nsg13_lv_pmos[vsat] xmsd.nsg13_lv_nmos[vsat] xms1.nsg13_lv_nmos[vsat] xms2.nsg13_lv_nmos[vsat] xmi1.nsg13_hv_nmos[vsat] xmi2.nsg13_lv_nmos[vsat] xmpd.nsg13_lv_pmos[vsat] xmpm.nsg13_lv_pmos[vsat]
+  foreach device xmv.nsg13_lv_pmos[vsat] xmt.nsg13_lv_pmos[vsat] xmt2.nsg13_lv_pmos[vsat] xmsd.nsg13_lv_nmos[vsat] xms1.nsg13_lv_nmos[vsat] xms2.nsg13_lv_nmos[vsat] xmi1.nsg13_hv_nmos[vsat] xmi2.nsg13_lv_nmos[vsat] xmpd.nsg13_lv_pmos[vsat] xmpm.nsg13_lv_pmos[vsat]
     let margin_mv = @n.xvi.$device*1e3
     if margin_mv < point_mv
       let point_mv = margin_mv

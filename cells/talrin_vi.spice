@@ -14,11 +14,18 @@ XRV vref vss vss rppd w=0.5u l=177u
 * falls off below 1 MHz, the offset where the phase noise is judged
 XCV vss vref vss vss sg13_lv_nmos w=40u l=10u ng=4 as={jfarea(10u,3)} ad={jfarea(10u,2)} ps={jfperim(10u,3)} pd={jfperim(10u,2)}
 
-* tail, 24 fingers of the DAC's unit into an NMOS diode and two equal sinks, one a side
-XMT tail iref vdd vdd sg13_lv_pmos w=14.4u l=3u ng=24 as={jfarea(0.6u,13)} ad={jfarea(0.6u,12)} ps={jfperim(0.6u,13)} pd={jfperim(0.6u,12)}
-XMSD tail tail vss vss sg13_lv_nmos w=2u l=2u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
-XMS1 s1 tail vss vss sg13_lv_nmos w=2u l=2u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
-XMS2 s2 tail vss vss sg13_lv_nmos w=2u l=2u as={jarea(2u)} ad={jarea(2u)} ps={jperim(2u)} pd={jperim(2u)}
+* Tail, 23 fingers of the DAC's unit into an NMOS diode and two equal sinks, one a side. One unit
+* fewer than the reference, because the saturated sinks below pass 5 to 8 % more of the diode's
+* current into the pair than sinks in triode would, and 24 units put the lower-half gain at
+* ff_1p32V_0C over 1000 MHz/V. Drawn as 20 and 3 fingers, since 23 in one device stack into a
+* column in the layout.
+XMT tail iref vdd vdd sg13_lv_pmos w=12u l=3u ng=20 as={jfarea(0.6u,11)} ad={jfarea(0.6u,10)} ps={jfperim(0.6u,11)} pd={jfperim(0.6u,10)}
+XMT2 tail iref vdd vdd sg13_lv_pmos w=1.8u l=3u ng=3 as={jfarea(0.6u,2)} ad={jfarea(0.6u,2)} ps={jfperim(0.6u,2)} pd={jfperim(0.6u,2)}
+* Four 4/4 um fingers each. The sink under the thick-oxide input sits about 150 mV above vss at
+* 0.80 V at ss, 0 C, and a W/L of 4 saturates it there; the area cuts the sinks' share of the spread.
+XMSD tail tail vss vss sg13_lv_nmos w=16u l=4u ng=4 as={jfarea(4u,3)} ad={jfarea(4u,2)} ps={jfperim(4u,3)} pd={jfperim(4u,2)}
+XMS1 s1 tail vss vss sg13_lv_nmos w=16u l=4u ng=4 as={jfarea(4u,3)} ad={jfarea(4u,2)} ps={jfperim(4u,3)} pd={jfperim(4u,2)}
+XMS2 s2 tail vss vss sg13_lv_nmos w=16u l=4u ng=4 as={jfarea(4u,3)} ad={jfarea(4u,2)} ps={jfperim(4u,3)} pd={jfperim(4u,2)}
 
 * Pair of the thick-oxide control input and a thin-oxide twin on the reference; only the control
 * input may be thick oxide. Both thresholds fall with temperature, so the twin takes up part of the

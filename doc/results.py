@@ -33,12 +33,14 @@ LABELS = {
     "sigma": "Frequency sigma over mean from mismatch, code 32, 30 seeds",
     "phase_noise": "Phase noise at 1 MHz, estimate, stretch",
     "count_window": "Counter against the transistors in one window, code 32",
-    "mirror": "Starving current against three times isum, 2.5 to 20 uA",
+    "mirror": "Starving current against three times isum, 2.5 to 20 uA, schematic",
     "ceiling": "Ring with both bias lines at the rails",
     "carry_monotonic": "Least step across the carries, 30 seeds",
     "carry_step": "Largest step across the carries, 30 seeds",
     "trim_hold": "Lock point at 0 and 100 C after a trim at 27 C, inside the window by",
-    "tuning_bw": "Bandwidth from vctrl to the NMOS line",
+    "tuning_bw": "Bandwidth from vctrl to the NMOS line, schematic, ring stages held at the rails",
+    "sigma_corners": "Frequency sigma over mean from mismatch, code 32, 30 seeds, schematic",
+    "vi_headroom": "Least Vds - Vdsat in the input stage, 0.80 to 0.90 V, schematic",
 }
 
 

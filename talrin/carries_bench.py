@@ -6,13 +6,12 @@ from pathlib import Path
 from talrin import codes_bench, measure, model, post, runtime, spice
 
 # Fit the ring curve exactly through three codes that span the carries, so that no carry lies outside
-# the fitted currents. They run on this sample's extracted core, so its ring and bias mismatch shape the
-# curve. Three points cost a quarter less than four. Fits through codes 7, 20 and 48 or 7, 34 and 48 moved
-# the steps of seed 1 at tt_1p20V_27C by at most 0.04 MHz from the fit through all four.
+# the fitted currents. They run on this sample's macro on the schematics of its blocks, the view in which
+# the specification states the monotonic and step rows, so its ring and bias mismatch shape the curve.
+# Three points cost a quarter less than four. On the extracted core, fits through codes 7, 20 and 48 or
+# 7, 34 and 48 moved the steps of seed 1 at tt_1p20V_27C by at most 0.04 MHz from the fit through all four.
 FIT_CODES = (7, 28, 48)
 
-# The lowest code settles within 0.2 % only past 50 ns, so its first run is longer.
-FIRST_STOP_NS = {7: 70}
 EXACT_PCT = 0.01
 
 
@@ -25,6 +24,10 @@ def main():
     if environment is None:
         return 2
     folder, header, netlist, supply = environment
+    if codes_bench.view(netlist) != "schematic":
+        print(f"carries: {netlist} holds the extracted core; list only the leaf blocks as the bench's cells",
+              file=sys.stderr)
+        return 1
     points = codes_bench.Points(*environment, report=progress)
 
     try:
@@ -34,7 +37,7 @@ def main():
         progress(f"DC runs of the input stage, DAC, divider and bias at codes {', '.join(map(str, dc_codes))}; "
                  f"transistors at codes {', '.join(map(str, fit_codes))} for the ring curve")
         currents = model.block_currents(folder, header, netlist, supply, dc_codes, (model.CENTRE,))
-        measured = {code: points.frequency(code, start=FIRST_STOP_NS.get(code)) for code in fit_codes}
+        measured = {code: points.frequency(code) for code in fit_codes}
         vco = model.Model(currents, model.fit_ring(currents, measured, least=len(FIT_CODES)))
         ring = vco.ring
         progress(f"ring curve: f_max {ring.f_max:.1f} MHz, offset {ring.offset * 1e6:.3f} uA, "

@@ -1,5 +1,6 @@
 """Frequency over the 64 codes, from the model and the transistors."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,16 +11,18 @@ DECK = spice.ROOT / "benches" / "codes.sp"
 POINT_LINE = re.compile(r"^\.param code=\S+ level=\S+ control=\S+ stop=\S+$", re.MULTILINE)
 SKIP = 3e-9
 
-# Run lengths in ns. A point starts at the length that settled the previous point at its supply, and
-# runs again at the next length while its last two windows disagree. Run the codes from the top down,
-# because the lowest codes at the fast corners settle slowest (75 to 100 ns at code 0).
-STOPS = (50, 70, 100, 140, 200, 280)
+# Each point is one transient that stops to be judged, first at FIRST_CHECK_NS (or a given start) and
+# then every CHECK_NS, and goes on from where it stopped until its last two windows agree. A point still
+# moving at LIMIT_NS fails. The lowest codes at the fast corners settle slowest (75 to 100 ns at code 0).
+FIRST_CHECK_NS = 30
+CHECK_NS = 5
+LIMIT_NS = 280
 
 # The extracted core flattens the ring's nodes, so the kicked node has two names.
 KICK = {"extracted": "xdut.xcore.xring_n1", "schematic": "xdut.xcore.xring.n1"}
 
-# End every run 7 ps past its length, off the 20 ps grid. At the slow corners most steps are capped at
-# 20 ps, and a stop time on that grid left a last step of 2.5e-23 s, which ngspice refused as
+# End the transient 7 ps past its limit, off the 20 ps grid. At the slow corners most steps are capped
+# at 20 ps, and a stop time on that grid left a last step of 2.5e-23 s, which ngspice refused as
 # 'timestep too small' (code 0 at ss_1p08V_0C, 100 ns; 100.007 ns ran).
 STOP_OFFSET = 0.007
 
@@ -46,33 +49,53 @@ def view(netlist):
     return "extracted" if "talrin_core" in spice.defined_cells(Path(netlist).read_text()) else "schematic"
 
 
-class Points:
-    """Frequency of the extracted core at single points, each read where its last two windows agree."""
+class ClockRun:
+    """A point's transient in ngspice's pipe mode: advance runs it on and returns its clock record."""
 
-    def __init__(self, folder, header, netlist, supply, stops=STOPS, report=progress):
+    def __init__(self, folder, text, name):
+        self.folder = Path(folder)
+        self.name = name
+        self.transient = spice.Transient(text, folder, name, (LIMIT_NS + STOP_OFFSET) * 1e-9)
+
+    def advance(self, stop_ns):
+        """Time reached in ns and the clock record up to it."""
+        reached = self.transient.advance(stop_ns * 1e-9) * 1e9
+        clock = self.folder / "clock.txt"
+        if not clock.is_file():
+            raise measure.MeasureError(f"{self.name}: ngspice wrote no clock record")
+        return reached, measure.read_wave(clock)
+
+    def __enter__(self):
+        (self.folder / "clock.txt").unlink(missing_ok=True)
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.transient.__exit__(kind, value, trace)
+        clock = self.folder / "clock.txt"
+        if clock.is_file():
+            clock.rename(self.folder / f"{self.name}.txt")
+        return False
+
+
+class Points:
+    """Frequency of the core at single points, each read where its last two windows agree."""
+
+    def __init__(self, folder, header, netlist, supply, report=progress):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.supply = supply
-        self.stops = stops
         self.report = report
         self.results = {}
-        self.first = {}
 
-    def run(self, code, level, control, stop, name):
-        """Run one point and return its clock record."""
-        clock = self.folder / "clock.txt"
-        clock.unlink(missing_ok=True)
-        text = body(code, level, control, stop, view=view(self.netlist))
-        spice.run(spice.deck(text, self.header, self.netlist), self.folder, name)
-        if not clock.is_file():
-            raise measure.MeasureError(f"{name}: ngspice wrote no clock record")
-        clock.rename(self.folder / f"{name}.txt")
-        return measure.read_wave(self.folder / f"{name}.txt")
+    def start(self, code, level, control, name):
+        """The point's transient, run on by its advance."""
+        text = body(code, level, control, LIMIT_NS, view=view(self.netlist))
+        return ClockRun(self.folder, spice.deck(text, self.header, self.netlist), name)
 
     def frequency(self, code, level=None, control=model.CENTRE, start=None):
-        """Settled frequency in MHz; a point still moving after the longest run fails. A point starts at
-        the first length of at least start ns, when given, or else where the last point settled."""
+        """Settled frequency in MHz; a point still moving at LIMIT_NS fails. Its first check comes at
+        FIRST_CHECK_NS, or at start ns when given."""
         level = self.supply if level is None else level
         key = (code, round(level, 3), round(control, 3))
         if key in self.results:
@@ -80,53 +103,50 @@ class Points:
 
         base = f"code{code:02d}_{round(level * 1000)}mv_{round(control * 1000)}mv"
         where = f"code {code:2d} at {level:.2f} V, {control:.2f} V"
-        index = self.first.get(key[1], 0)
-        if start is not None:
-            index = next((position for position, stop in enumerate(self.stops) if stop >= start),
-                         len(self.stops) - 1)
-        runs = 0
-        while True:
-            stop = self.stops[index]
-            last = index == len(self.stops) - 1
-            wave = self.run(code, level, control, stop, f"{base}_{stop}ns")
-            runs += 1
-            keep = wave["time"] >= SKIP
-            time, clock = wave["time"][keep], wave["v(clk)"][keep]
+        stop = FIRST_CHECK_NS if start is None else min(max(start, FIRST_CHECK_NS), LIMIT_NS)
+        needed = 2 * post.SETTLE_PERIODS + 1
+        with self.start(code, level, control, base) as run:
+            checks = 0
+            while True:
+                reached, wave = run.advance(stop)
+                checks += 1
+                last = reached >= LIMIT_NS
+                keep = wave["time"] >= SKIP
+                time, clock = wave["time"][keep], wave["v(clk)"][keep]
 
-            # too few edges: go straight to a length that holds the windows half again over
-            rising = measure.crossings(time, clock, level / 2, "rise")
-            needed = 2 * post.SETTLE_PERIODS + 1
-            if rising.size < needed:
-                text = f"{rising.size} rising crossings of {level / 2:g} V in {stop} ns, {needed} are needed"
+                # too few edges: go on to a length that holds the windows half again over
+                rising = measure.crossings(time, clock, level / 2, "rise")
+                if rising.size < needed:
+                    if last:
+                        raise measure.MeasureError(f"{where}: {rising.size} rising crossings of {level / 2:g} V "
+                                                   f"in {LIMIT_NS} ns, {needed} are needed")
+                    stop = self.longer(stop, rising)
+                    continue
+
+                settling = post.tail_windows(time, clock, level / 2)
+                if post.is_settled(settling):
+                    break
                 if last:
-                    raise measure.MeasureError(f"{where}: {text} after {runs} runs")
-                self.report(f"{where}: {text}, running longer")
-                index = self.longer(index, rising)
-                continue
+                    raise measure.MeasureError(
+                        f"{where}: not settled within {post.SETTLE_TOLERANCE * 100:g} % in {LIMIT_NS} ns, "
+                        f"last two windows {settling.change * 100:.3f} % apart")
+                stop += CHECK_NS
 
-            settling = post.tail_windows(time, clock, level / 2)
-            if post.is_settled(settling):
-                frequency = settling.frequency / 1e6
-                self.report(f"{where}: {frequency:.3f} MHz, last two windows {settling.change * 100:.3f} % apart "
-                            f"({stop} ns)")
-                self.results[key] = frequency
-                self.first[key[1]] = index
-                return frequency
-            text = f"last two windows {settling.change * 100:.3f} % apart in {stop} ns"
-            if last:
-                raise measure.MeasureError(f"{where}: not settled within {post.SETTLE_TOLERANCE * 100:g} % after "
-                                           f"{runs} runs, {text}")
-            self.report(f"{where}: {text}, over {post.SETTLE_TOLERANCE * 100:g} %, running longer")
-            index += 1
+        frequency = settling.frequency / 1e6
+        self.report(f"{where}: {frequency:.3f} MHz, last two windows {settling.change * 100:.3f} % apart "
+                    f"({reached:g} ns, {checks} checks)")
+        self.results[key] = frequency
+        return frequency
 
-    def longer(self, index, rising):
-        """Index of the next run length, skipping lengths too short for the frequency seen so far."""
+    @staticmethod
+    def longer(stop, rising):
+        """Next check time for a record with too few edges: one that holds the two windows half again
+        over at the frequency seen so far, and at least CHECK_NS on."""
         if rising.size < 2:
-            return index + 1
+            return stop + CHECK_NS
         period = (rising[-1] - rising[0]) / (rising.size - 1)
         wanted = (SKIP + 1.5 * 2 * post.SETTLE_PERIODS * period) * 1e9
-        later = [later for later in range(index + 1, len(self.stops)) if self.stops[later] >= wanted]
-        return later[0] if later else len(self.stops) - 1
+        return min(max(stop + CHECK_NS, math.ceil(wanted / CHECK_NS) * CHECK_NS), LIMIT_NS)
 
 
 def write_record(path, vco, measured, codes=range(model.CODES)):

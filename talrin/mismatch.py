@@ -60,7 +60,7 @@ GROUPS = {
 PARTS = {
     "dac": GROUPS["dac"],
     "input_pair": ("HV input, thin-oxide twin and their degeneration", {"talrin_vi": {"xmi1", "xmi2", "xrd"}}),
-    "input_tail": ("tail copy, tail diode and the two sinks", {"talrin_vi": {"xmt", "xmsd", "xms1", "xms2"}}),
+    "input_tail": ("tail copy, tail diode and the two sinks", {"talrin_vi": {"xmt", "xmt2", "xmsd", "xms1", "xms2"}}),
     "input_reference": ("reference copy, its resistor and filter", {"talrin_vi": {"xmv", "xrv", "xcv"}}),
     "input_mirror": ("PMOS diode and mirror into isum", {"talrin_vi": {"xmpd", "xmpm"}}),
     "master": ("NMOS master and its gate line", {"talrin_bias": {"xmnm", "xrg"}}),

@@ -6,8 +6,6 @@ from talrin import codes_bench, measure, model, runtime, spice
 
 CODE = 32
 
-# Start at 70 ns, since code 32 had not settled in 50 ns at four of the five corners.
-FIRST_STOP_NS = 70
 
 
 def progress(text):
@@ -28,7 +26,7 @@ def main():
 
     try:
         points = codes_bench.Points(*environment, report=progress)
-        frequency = points.frequency(CODE, control=model.CENTRE, start=FIRST_STOP_NS)
+        frequency = points.frequency(CODE, control=model.CENTRE)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 1

@@ -18,14 +18,16 @@ SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(11)]
 WINDOW_PERIODS = 8
 TOLERANCE = 0.002
 
-# A point's first run holds its start-up and three windows at 85 % of the frequency expected
-# there. A point that has not settled is run again from the start, 1.6 times as long, up to RUNS
-# runs in all, and then fails.
+# A point is one transient that stops to be judged, first where its start-up and two windows at 85 %
+# of the frequency expected there could have passed, then every CHECK_NS, and goes on from where it
+# stopped while the windows disagree. A point still moving at LIMIT_FACTOR times the length that holds its
+# start-up and three windows fails.
 FIRST_EDGE = 2e-9
 MIN_LENGTH = 60e-9
 EXPECTED_MARGIN = 0.85
-GROWTH = 1.6
-RUNS = 3
+FIRST_CHECK = 30e-9
+CHECK_NS = 5
+LIMIT_FACTOR = 2.56
 
 # trim at the production temperature, hold the lock point at both ends of the range
 TRIM_TEMPERATURE = 27.0
@@ -82,12 +84,6 @@ def progress(text):
 def run_length(expected_mhz):
     """Transient length for start-up and three windows at the expected frequency."""
     return max(MIN_LENGTH, FIRST_EDGE + 3 * WINDOW_PERIODS / (EXPECTED_MARGIN * expected_mhz * 1e6))
-
-
-def final_step_stall(message, stop):
-    """True for a time step that collapsed within 0.1 % of the stop time."""
-    match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", message)
-    return match is not None and abs(float(match.group(1)) - stop) <= 1e-3 * stop
 
 
 def settled_point(time, clock, current, supply):
@@ -202,7 +198,6 @@ class Bench:
         self.supply = supply
         self.temperature = temperature
         self.results = {}
-        self.needed = {}
         self.runs = 0
         self.analysis_seconds = 0.0
 
@@ -227,41 +222,25 @@ class Bench:
                           for other, value in self.results.items() if other[0] == code)
             expected = near[0][1] if near else TARGET_MHZ
 
-        # run, and run longer while the windows disagree
-        # start from the length that the last slow point at this temperature needed
-        stop = round(max(run_length(expected), self.needed.get(temperature, 0.0)), 9)
-        stalled = False
-        attempt = 0
-        while True:
-            name = base if attempt == 0 and not stalled else f"{base}_{round(stop * 1e9)}ns"
-            body = BODY.format(control=f"{control:.3f}", trims=trims, name=name, temperature=setting,
-                               stop=f"{stop * 1e9:.0f}n")
-            try:
-                log = spice.run(spice.deck(body, self.header, self.netlist), self.folder, name)
-            except spice.SimulationError as error:
-                # ngspice can stall on the last step before the stop time; such a run is discarded
-                # and run once again 1 ns longer
-                self.count_time(self.folder / f"{name}.log", required=False)
-                if stalled or not final_step_stall(str(error), stop):
-                    raise
-                progress(f"{name}: stalled on its last step, running again 1 ns longer")
-                stalled = True
-                stop = round(stop + 1e-9, 9)
-                continue
-            self.count_time(log)
-            attempt += 1
-            wave = measure.read_wave(self.folder / f"{name}.txt")
-            try:
-                frequency, power, settle = settled_point(wave["time"], wave["v(clk)"], wave["i(vdd)"], self.supply)
-                if attempt > 1:
-                    self.needed[temperature] = stop
-                break
-            except measure.MeasureError as error:
-                progress(f"{name}: no settled window in {stop * 1e9:.0f} ns ({error})")
-                if attempt == RUNS:
-                    raise measure.MeasureError(f"{base}: not settled in {RUNS} runs up to {stop * 1e9:.0f} ns") \
-                        from None
-                stop = round(stop * GROWTH, 9)
+        # one transient, judged at each check and run on while the windows disagree
+        limit = round(LIMIT_FACTOR * run_length(expected), 9)
+        stop = max(FIRST_CHECK, FIRST_EDGE + 2 * WINDOW_PERIODS / (EXPECTED_MARGIN * expected * 1e6))
+        body = BODY.format(control=f"{control:.3f}", trims=trims, name=base, temperature=setting,
+                           stop=f"{limit * 1e9:.3f}n")
+        with spice.Transient(spice.deck(body, self.header, self.netlist), self.folder, base, limit) as run:
+            while True:
+                reached = run.advance(stop)
+                wave = measure.read_wave(self.folder / f"{base}.txt")
+                try:
+                    frequency, power, settle = settled_point(wave["time"], wave["v(clk)"], wave["i(vdd)"],
+                                                             self.supply)
+                    break
+                except measure.MeasureError as error:
+                    if reached >= limit:
+                        raise measure.MeasureError(f"{base}: not settled in {limit * 1e9:.0f} ns ({error})") \
+                            from None
+                    stop = min(round(stop + CHECK_NS * 1e-9, 12), limit)
+        self.count_time(self.folder / f"{base}.log")
 
         where = f" at {temperature:g} C" if other else ""
         progress(f"code {code:2d}, control {control:.3f} V{where}: {frequency:.2f} MHz, {power:.1f} uW, "

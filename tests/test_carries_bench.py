@@ -8,11 +8,22 @@ from talrin import carries_bench, codes_bench, measure, model, post
 TRUTH = model.RingCurve(f_max=1150.0, offset=-0.2e-6, knee=19.7e-6)
 
 
-def environment(monkeypatch, folder):
+SCHEMATIC = ".subckt talrin_vi a b\n.ends\n.subckt talrin_stage a b\n.ends\n"
+EXTRACTED = ".subckt talrin_core a b\n.ends\n"
+
+
+def environment(monkeypatch, folder, cells=SCHEMATIC):
+    (folder / "netlist.spice").write_text(cells)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_HEADER", "header")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "netlist.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def test_main_refuses_an_extracted_core(monkeypatch, tmp_path, capsys):
+    environment(monkeypatch, tmp_path, EXTRACTED + SCHEMATIC)
+    assert carries_bench.main() == 1
+    assert "extracted core" in capsys.readouterr().err
 
 
 def dac_currents(short_units=0.0, unit=0.19e-6):
@@ -68,7 +79,9 @@ def test_main_takes_the_steps_through_the_fitted_curve(monkeypatch, tmp_path, ca
 
     # DC at the carry and fit codes only, at the centre control voltage
     assert calls == [([7, 8, 15, 16, 28, 31, 32, 47, 48], [model.CENTRE])]
-    assert starts == {48: None, 28: None, 7: 70}
+    # the fitting codes, fastest first, each judged from the first check on
+    assert list(starts) == [48, 28, 7]
+    assert set(starts.values()) == {None}
     assert (tmp_path / "carries_record.txt").is_file()
 
 

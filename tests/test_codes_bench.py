@@ -22,23 +22,45 @@ tran 20p $&stop
 """
 
 
+class FakeRun:
+    """A continued transient that returns a synthetic record up to each time it is advanced to."""
+
+    def __init__(self, points, code, level, final):
+        self.points = points
+        self.code = code
+        self.level = level
+        self.final = final
+
+    def advance(self, stop_ns):
+        reached = min(stop_ns, codes_bench.LIMIT_NS)
+        self.points.runs.append((self.code, self.level, reached))
+        return reached, settling_wave(reached, self.final, **self.points.settling)
+
+    def __enter__(self):
+        self.points.transients += 1
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return False
+
+
 class FakeRuns(codes_bench.Points):
-    """Points whose runs return synthetic records in place of ngspice."""
+    """Points whose transients return synthetic records in place of ngspice; runs lists each check."""
 
     def __init__(self, final_hz=400e6, **settling):
         super().__init__("/nowhere", "header", "netlist", 1.2, report=self.note)
         self.final_hz = final_hz
         self.settling = settling
         self.runs = []
+        self.transients = 0
         self.notes = []
 
     def note(self, text):
         self.notes.append(text)
 
-    def run(self, code, level, control, stop, name):
-        self.runs.append((code, level, stop))
+    def start(self, code, level, control, name):
         final = self.final_hz(code) if callable(self.final_hz) else self.final_hz
-        return settling_wave(stop, final, **self.settling)
+        return FakeRun(self, code, level, final)
 
 
 # Deck body
@@ -49,7 +71,7 @@ def test_body_sets_the_point():
     assert "code=0 " not in text
 
 
-@pytest.mark.parametrize("stop", codes_bench.STOPS)
+@pytest.mark.parametrize("stop", [codes_bench.LIMIT_NS, 50, 70, 100, 140, 200])
 def test_body_ends_every_run_off_the_20_ps_grid(stop):
     text = codes_bench.body(0, 1.08, 0.85, stop, DECK)
     stop_ns = float(re.search(r"stop=(\S+)n", text)[1])
@@ -121,71 +143,60 @@ def test_committed_deck_sets_the_flop_supply_and_writes_the_clock():
 def test_point_takes_the_last_window_once_settled():
     points = FakeRuns(final_hz=400e6, excess=0.01, tau=3e-9)
     frequency = points.frequency(63)
-    assert points.runs == [(63, 1.2, codes_bench.STOPS[0])]
-    # the last window, 8 periods of 2.5 ns ending near 50 ns, lies within a few ppm of the final frequency
+    assert points.transients == 1
+    assert points.runs[0] == (63, 1.2, codes_bench.FIRST_CHECK_NS)
+    # the last window, 8 periods of 2.5 ns ending near the check, lies within a few ppm of the final frequency
     assert frequency == pytest.approx(400.0, rel=2e-4)
 
 
-def test_point_runs_longer_until_its_windows_agree():
+def test_point_runs_on_until_its_windows_agree():
     points = FakeRuns(final_hz=330e6, excess=0.06, tau=18e-9)
     frequency = points.frequency(0)
     stops = [stop for _, _, stop in points.runs]
+    assert points.transients == 1
     assert len(stops) > 1
-    assert stops[0] == codes_bench.STOPS[0]
     assert stops == sorted(set(stops))
+    assert set(np.diff(stops)[1:]) == {codes_bench.CHECK_NS}
     assert frequency == pytest.approx(330.0, rel=2e-3)
-    assert any("running longer" in note for note in points.notes)
+    assert "checks" in points.notes[-1]
 
 
-def test_point_that_never_settles_fails_after_every_length():
+def test_point_that_never_settles_fails_at_its_limit():
     points = FakeRuns(final_hz=330e6, excess=0.5, tau=1e-6)
     with pytest.raises(measure.MeasureError, match="not settled"):
         points.frequency(0)
-    assert [stop for _, _, stop in points.runs] == list(codes_bench.STOPS)
+    assert points.runs[-1][2] == codes_bench.LIMIT_NS
+    assert points.transients == 1
 
 
-def test_point_with_too_few_edges_skips_to_a_length_that_holds_its_windows():
-    # 150 MHz gives 7 rising edges in 50 ns; two windows of 8 periods half again over need 163 ns
+def test_point_with_too_few_edges_skips_to_a_time_that_holds_its_windows():
+    # 150 MHz, starting 6 % high, gives 4 rising edges in 30 ns, 6.52 ns apart; two windows of 8 such
+    # periods half again over end at 159.5 ns, so the next check comes at 160 ns
     points = FakeRuns(final_hz=150e6)
     frequency = points.frequency(0)
-    assert [stop for _, _, stop in points.runs] == [50, 200]
+    assert [stop for _, _, stop in points.runs] == [codes_bench.FIRST_CHECK_NS, 160]
     assert frequency == pytest.approx(150.0, rel=1e-3)
 
 
-def test_point_without_edges_runs_the_next_length_and_then_fails():
+def test_point_without_edges_fails_at_its_limit():
     points = FakeRuns(final_hz=1e6)
     with pytest.raises(measure.MeasureError, match="rising crossings"):
         points.frequency(0)
-    assert [stop for _, _, stop in points.runs] == list(codes_bench.STOPS)
+    assert points.runs[-1][2] == codes_bench.LIMIT_NS
 
 
-def test_next_point_starts_at_the_length_that_settled_the_last_one():
-    points = FakeRuns(final_hz=330e6, excess=0.06, tau=18e-9)
-    points.frequency(3)
-    settled_stop = points.runs[-1][2]
-    assert settled_stop > codes_bench.STOPS[0]
-    points.runs.clear()
-    points.frequency(2)
-    assert points.runs[0][2] == settled_stop
-
-    # another supply starts from the shortest again
-    points.frequency(2, level=1.32)
-    first_at_132 = next(stop for code, level, stop in points.runs if level == 1.32)
-    assert first_at_132 == codes_bench.STOPS[0]
-
-
-def test_point_given_a_start_skips_the_shorter_lengths():
+def test_point_given_a_start_checks_first_there():
     points = FakeRuns(excess=0.01, tau=3e-9)
     points.frequency(7, start=65)
-    assert points.runs[0][2] == 70
+    assert points.runs[0][2] == 65
     points.frequency(9, start=10_000)
-    assert points.runs[-1][2] == codes_bench.STOPS[-1]
+    assert points.runs[-1][2] == codes_bench.LIMIT_NS
 
 
 def test_point_is_run_once():
     points = FakeRuns(excess=0.01, tau=3e-9)
     assert points.frequency(5) == points.frequency(5, level=1.2)
-    assert len(points.runs) == 1
+    assert points.transients == 1
 
 
 # Record and command
@@ -276,11 +287,17 @@ def test_main_fails_on_an_unsettled_point(monkeypatch, tmp_path, capsys):
 
 
 class StalledRuns(FakeRuns):
-    """Runs whose first attempt stops with an ngspice error."""
+    """Transients that stop with an ngspice error at their first check."""
 
-    def run(self, code, level, control, stop, name):
-        self.runs.append((code, level, stop))
-        raise spice.SimulationError(f"{name}.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small")
+    def start(self, code, level, control, name):
+        points = self
+
+        class Stalled(FakeRun):
+            def advance(self, stop_ns):
+                points.runs.append((code, level, stop_ns))
+                raise spice.SimulationError(f"{name}.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small")
+
+        return Stalled(self, code, level, 400e6)
 
 
 def test_point_stopped_by_ngspice_fails_at_once():

@@ -277,3 +277,10 @@ def test_groups_partition_the_committed_cells(groups):
     text = mismatch.spice.flatten(mismatch.ROOT / "cells" / "talrin.spice", set())
     text += mismatch.flop_netlist(mismatch.STANDARD_CELLS)
     mismatch.check_groups(mismatch.devices(text), groups)
+
+
+def test_roles_name_devices_of_the_committed_cells():
+    text = mismatch.spice.flatten(mismatch.ROOT / "cells" / "talrin.spice", set())
+    sizes = {role: mismatch.device_size(text, cell, name) for role, (cell, name) in mismatch.ROLES.items()}
+    assert sizes["master"] == pytest.approx((4e-6, 0.5e-6))
+    assert sizes["starving_nmos"] == pytest.approx((12e-6, 0.5e-6))

@@ -163,64 +163,91 @@ def test_first_run_holds_three_windows_at_the_margin():
         assert length >= trim_bench.MIN_LENGTH
 
 
-class FakeBench(trim_bench.Bench):
-    """A bench whose runs write synthetic waves: unsettled until the run is long enough."""
+class FakeTransient:
+    """A continued transient that writes a synthetic wave up to each time it is advanced to."""
 
-    def __init__(self, folder, settled_from):
-        super().__init__(folder, "header", "netlist", SUPPLY, 27.0)
-        self.settled_from = settled_from
-        self.lengths = []
+    def __init__(self, bench, text, folder, name, limit):
+        self.bench = bench
+        self.folder = folder
+        self.name = name
+        self.limit = limit
+        self.checks = []
+        bench.transients.append(self)
 
-    def run(self, text, folder, name):
-        stop = float(text.split("tran 20p ")[1].split("n")[0]) * 1e-9
-        self.lengths.append(stop)
-        if stop >= self.settled_from:
-            law = settling(400e6, 404e6, 4e-9)
-        else:
-            law = settling(400e6, 480e6, 200e-9)
-        time, clock, current = clock_wave(law, stop)
+    def advance(self, stop):
+        reached = min(stop, self.limit)
+        self.checks.append(reached)
+        time, clock, current = clock_wave(self.bench.law, reached)
         rows = "\n".join(f"{t:.6e} {c:.6e} {i:.6e}" for t, c, i in zip(time, clock, current))
-        (folder / f"{name}.txt").write_text(f"time v(clk) i(vdd)\n{rows}\n")
-        log = folder / f"{name}.log"
-        log.write_text("Total analysis time (seconds) = 1.5\n")
-        return log
+        (self.folder / f"{self.name}.txt").write_text(f"time v(clk) i(vdd)\n{rows}\n")
+        return reached
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        (self.folder / f"{self.name}.log").write_text("Total analysis time (seconds) = 1.5\n")
+        return False
+
+
+class FakeBench(trim_bench.Bench):
+    """A bench whose transients follow one frequency law in place of ngspice."""
+
+    def __init__(self, folder, law):
+        super().__init__(folder, "header", "netlist", SUPPLY, 27.0)
+        self.law = law
+        self.transients = []
 
 
 @pytest.fixture
 def fake(monkeypatch, tmp_path):
-    def make(settled_from):
-        bench = FakeBench(tmp_path, settled_from)
+    def make(law):
+        bench = FakeBench(tmp_path, law)
         monkeypatch.setattr(trim_bench.spice, "deck", lambda body, header, netlist: body)
-        monkeypatch.setattr(trim_bench.spice, "run", bench.run)
+        monkeypatch.setattr(trim_bench.spice, "Transient",
+                            lambda text, folder, name, limit: FakeTransient(bench, text, folder, name, limit))
         return bench
     return make
 
 
-def test_point_runs_longer_until_it_settles(fake):
-    bench = fake(settled_from=100e-9)
+def test_point_runs_on_until_it_settles(fake):
+    bench = fake(settling(400e6, 440e6, 12e-9))
     frequency, _ = bench.point(8, 0.85)
     assert frequency == pytest.approx(400.0, rel=0.002)
-    assert len(bench.lengths) == 2
-    assert bench.lengths[1] == pytest.approx(bench.lengths[0] * trim_bench.GROWTH, abs=1e-9)
-    assert bench.runs == 2
-    assert bench.analysis_seconds == pytest.approx(3.0)
+    assert len(bench.transients) == 1
+    checks = bench.transients[0].checks
+    assert len(checks) > 1
+    assert checks[0] == pytest.approx(max(trim_bench.FIRST_CHECK, trim_bench.FIRST_EDGE + 2 * 8 / (0.85 * 400e6)))
+    assert np.diff(checks) == pytest.approx(trim_bench.CHECK_NS * 1e-9)
+    assert bench.runs == 1
+    assert bench.analysis_seconds == pytest.approx(1.5)
 
 
-def test_point_fails_after_its_last_run(fake):
-    bench = fake(settled_from=1.0)
+def test_point_first_check_leaves_room_for_two_windows_at_the_margin(fake):
+    bench = fake(lambda time: np.full(time.shape, 150e6))
+    bench.point(8, 0.85, expected=150.0)
+    first = bench.transients[0].checks[0]
+    assert first >= trim_bench.FIRST_EDGE + 2 * trim_bench.WINDOW_PERIODS / (0.85 * 150e6)
+
+
+def test_point_fails_at_its_limit(fake):
+    # 2 MHz more every ns: no two windows ever agree
+    bench = fake(lambda time: 350e6 + 2e15 * time)
     with pytest.raises(measure.MeasureError, match="not settled"):
         bench.point(8, 0.85)
-    assert len(bench.lengths) == trim_bench.RUNS
+    transient = bench.transients[0]
+    assert transient.checks[-1] == pytest.approx(transient.limit)
+    assert transient.limit == pytest.approx(trim_bench.LIMIT_FACTOR * trim_bench.run_length(400.0), abs=1e-9)
 
 
 def test_point_at_the_corner_temperature_is_one_point(fake):
-    bench = fake(settled_from=0.0)
+    bench = fake(settling(400e6, 404e6, 4e-9))
     bench.point(8, 0.85)
     bench.point(8, 0.85, 27)
     bench.point(8, 0.850000001)
-    assert len(bench.lengths) == 1
+    assert len(bench.transients) == 1
     bench.point(8, 0.85, 100)
-    assert len(bench.lengths) == 2
+    assert len(bench.transients) == 2
 
 
 # Run length of the fitting codes
@@ -238,57 +265,6 @@ def test_fit_hint_follows_the_line_through_the_nearest_codes():
     assert trim_bench.fit_hint(currents, {}, 63) is None
     assert trim_bench.fit_hint(currents, {63: 600.0}, 42) == pytest.approx(600.0 * 18 / 22)
     assert trim_bench.fit_hint(currents, {63: 600.0, 42: 540.0, 21: 460.0}, 0) == pytest.approx(380.0)
-
-
-# Runs that stall on their last step
-
-def test_final_step_stall_is_only_a_collapse_at_the_stop_time():
-    message = "x.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 9.5e-08, timestep = 2.5e-23"
-    assert trim_bench.final_step_stall(message, 95e-9)
-    assert not trim_bench.final_step_stall(message, 150e-9)
-    assert not trim_bench.final_step_stall("x.sp: ngspice failed: Error: unknown subckt", 95e-9)
-
-
-class StallingBench(FakeBench):
-    def __init__(self, folder, stalls):
-        super().__init__(folder, 0.0)
-        self.stalls = stalls
-
-    def run(self, text, folder, name):
-        stop = float(text.split("tran 20p ")[1].split("n")[0]) * 1e-9
-        if self.stalls:
-            self.stalls -= 1
-            self.lengths.append(stop)
-            raise trim_bench.spice.SimulationError(
-                f"{name}.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = {stop:g}, timestep = 1e-23")
-        return super().run(text, folder, name)
-
-
-def test_point_runs_a_stalled_run_again_once(monkeypatch, tmp_path):
-    bench = StallingBench(tmp_path, stalls=1)
-    monkeypatch.setattr(trim_bench.spice, "deck", lambda body, header, netlist: body)
-    monkeypatch.setattr(trim_bench.spice, "run", bench.run)
-    frequency, _ = bench.point(8, 0.85)
-    assert frequency == pytest.approx(400.0, rel=0.002)
-    assert bench.lengths[1] == pytest.approx(bench.lengths[0] + 1e-9, abs=1e-12)
-
-
-def test_point_fails_on_a_second_stall(monkeypatch, tmp_path):
-    bench = StallingBench(tmp_path, stalls=2)
-    monkeypatch.setattr(trim_bench.spice, "deck", lambda body, header, netlist: body)
-    monkeypatch.setattr(trim_bench.spice, "run", bench.run)
-    with pytest.raises(trim_bench.spice.SimulationError):
-        bench.point(8, 0.85)
-
-
-def test_next_point_at_a_slow_temperature_starts_long(fake):
-    bench = fake(settled_from=100e-9)
-    bench.point(8, 0.85, 100)
-    bench.point(8, 0.86, 100)
-    bench.point(8, 0.86)
-    assert len(bench.lengths) == 5
-    assert bench.lengths[2] == pytest.approx(bench.lengths[1])
-    assert bench.lengths[3] == pytest.approx(bench.lengths[0])
 
 
 # Whole bench on a synthetic part
