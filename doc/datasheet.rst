@@ -200,9 +200,9 @@ The sequence below counts the rising edges of ``ref_clk`` from the first one aft
 Results
 -------
 
-Every figure in this section is from the run on commit ba2b428 of 2026-12-26 (``signoff run signoff/talrin.toml --only spec``), which simulated the drawn core after extraction with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, divider and bias at DC for the model. The swing row at ss_1p08V_100C and ff_1p08V_100C is from ``signoff sim signoff/talrin.toml osc`` with the bench's step capped at 10 ps on the same cells, because that run's last time step collapsed there. Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, with the swing row added.
+Every figure in this section is from one run of ``signoff run signoff/talrin.toml`` on 2026-12-27 on the committed cells, which simulated the drawn core after extraction (its parallel fingers merged into one instance a device) with the schematic buffer and flop at the five corners of the locked limits, and the schematics of the input stage, DAC, divider and bias at DC for the model. The ``osc`` deck then ran 75 ns, too short for a settled pair of windows in 13 of its 30 mismatch samples; it now runs 100 ns, and the swing and sigma rows are from ``signoff sim signoff/talrin.toml osc`` with that deck on the same cells (2026-12-27). Each cell holds the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by ``python3 doc/results.py --rst build/signoff/talrin`` from that run, with the swing row added.
 
-.. list-table:: Results, run of commit ba2b428 (2026-12-26)
+.. list-table:: Results, run of 2026-12-27
    :header-rows: 1
 
    * - Row
@@ -214,7 +214,7 @@ Every figure in this section is from the run on commit ba2b428 of 2026-12-26 (``
      - ff_1p32V_0C
    * - Tuning over 0.80 to 0.90 V at code 32 (MHz)
      - 35 to 100
-     - 58.8 (23.8)
+     - 58.7 (23.7)
      -
      -
      -
@@ -223,128 +223,128 @@ Every figure in this section is from the run on commit ba2b428 of 2026-12-26 (``
      - at least 90
      - 103.6 (13.6)
      - 109.7 (19.7)
-     - 106.6 (16.6)
-     - 103.3 (13.3)
+     - 106.4 (16.4)
+     - 103.2 (13.2)
      - 102.4 (12.4)
    * - Model at the picked code off 400 MHz (%)
      - at most 2
-     - 0.104 (1.896)
-     - 0.171 (1.829)
+     - 0.196 (1.804)
+     - 0.069 (1.931)
+     - 0.006 (1.994)
      - 0.305 (1.695)
-     - 0.38 (1.62)
-     - 0.366 (1.634)
+     - 0.283 (1.717)
    * - Transistors at the picked code off 400 MHz (%)
      - at most 4
-     - 0.032 (3.968)
-     - 0.343 (3.657)
-     - 0.451 (3.549)
-     - 0.463 (3.537)
-     - 0.482 (3.518)
+     - 0.122 (3.878)
+     - 0.242 (3.758)
+     - 0.133 (3.867)
+     - 0.411 (3.589)
+     - 0.378 (3.622)
    * - Model against the transistors at the picked code (%)
      - at most 2
-     - 0.072 (1.928)
-     - 0.172 (1.828)
-     - 0.145 (1.855)
-     - 0.082 (1.918)
-     - 0.116 (1.884)
+     - 0.073 (1.927)
+     - 0.173 (1.827)
+     - 0.139 (1.861)
+     - 0.106 (1.894)
+     - 0.095 (1.905)
    * - Code 0 (MHz)
      - at most 360
-     - 249.8 (110.2)
-     - 257.9 (102.1)
-     - 247.8 (112.2)
-     - 337.2 (22.8)
-     - 271.3 (88.7)
+     - 250.1 (109.9)
+     - 257.1 (102.9)
+     - 250.1 (109.9)
+     - 341.9 (18.1)
+     - 271.6 (88.4)
    * - Code 63 (MHz)
      - at least 440
-     - 496.0 (56.0)
-     - 453.1 (13.1)
-     - 448.0 (8.0)
-     - 575.9 (135.9)
-     - 598.8 (158.8)
+     - 496.3 (56.3)
+     - 452.9 (12.9)
+     - 449.1 (9.1)
+     - 578.6 (138.6)
+     - 599.2 (159.2)
    * - Least step between codes (MHz)
      - at least 0
-     - 3.068 (3.068)
-     - 1.865 (1.865)
-     - 1.975 (1.975)
-     - 2.854 (2.854)
-     - 3.774 (3.774)
+     - 3.062 (3.062)
+     - 1.873 (1.873)
+     - 1.957 (1.957)
+     - 2.84 (2.84)
+     - 3.747 (3.747)
    * - Largest step between codes (MHz)
      - at most 8
-     - 4.979 (3.021)
-     - 4.803 (3.197)
-     - 4.512 (3.488)
-     - 4.897 (3.103)
-     - 6.088 (1.912)
+     - 4.94 (3.06)
+     - 4.813 (3.187)
+     - 4.497 (3.503)
+     - 4.853 (3.147)
+     - 6.081 (1.919)
    * - Gain, 0.80 to 0.85 V, picked code (MHz/V)
      - 350 to 1000
-     - 586.8 (236.8)
-     - 400.3 (50.3)
-     - 363.4 (13.4)
-     - 692.3 (307.7)
-     - 981.7 (18.3)
+     - 581.6 (231.6)
+     - 377.1 (27.1)
+     - 356.9 (6.9)
+     - 701.1 (298.9)
+     - 988.3 (11.7)
    * - Gain, 0.85 to 0.90 V, picked code (MHz/V)
      - 350 to 1000
-     - 566.9 (216.9)
-     - 368.7 (18.7)
-     - 334.9 (-15.1), missed
-     - 642.3 (292.3)
-     - 950.5 (49.5)
+     - 571.8 (221.8)
+     - 364.8 (14.8)
+     - 337.8 (-12.2), missed
+     - 653.6 (303.6)
+     - 963.4 (36.6)
    * - Least rise over a 10 mV control step (MHz)
      - at least 0
-     - 5.567 (5.567)
-     - 3.552 (3.552)
-     - 3.224 (3.224)
-     - 6.219 (6.219)
-     - 9.31 (9.31)
+     - 5.629 (5.629)
+     - 3.553 (3.553)
+     - 3.271 (3.271)
+     - 6.314 (6.314)
+     - 9.42 (9.42)
    * - Control-pin current at 0.90 V, 100 C and 1.32 V (pA)
      - at most 100
-     - 8.9e-06 (100.0)
-     - 8.86e-06 (100.0)
-     - 8.86e-06 (100.0)
-     - 8.9e-06 (100.0)
-     - 8.9e-06 (100.0)
+     - 9.91e-06 (100.0)
+     - 9.91e-06 (100.0)
+     - 9.91e-06 (100.0)
+     - 9.91e-06 (100.0)
+     - 9.91e-06 (100.0)
    * - Supply pushing, codes 0, picked and 63, 1.08 to 1.32 V (%)
      - at most 25
      - 14.8 (10.2)
-     - 36.8 (-11.8), missed
-     - 16.6 (8.4)
-     - 23.1 (1.9)
+     - 37.1 (-12.1), missed
+     - 16.4 (8.6)
+     - 22.6 (2.4)
      - 15.0 (10.0)
    * - Power at the picked code (uW)
      - at most 180
-     - 170.5 (9.5)
+     - 170.3 (9.7)
      -
      -
      -
      -
    * - Power at the picked code, stretch (uW)
      - at most 120
-     - 170.5 (-50.5), missed
+     - 170.3 (-50.3), missed
      -
      -
      -
      -
    * - Frequency sigma over mean from mismatch, code 32, 30 seeds
      - at most 0.03
-     - 0.02401 (0.00599)
+     - 0.02314 (0.00686)
      -
      -
      -
      -
    * - Phase noise at 1 MHz, estimate, stretch (dBc/Hz)
      - -110 to -85
-     - -76.2 (-8.8), missed
+     - -76.1 (-8.9), missed
      -
      -
      -
      -
    * - Counter against the transistors in one window, code 32 (count)
      - at most 1
-     - 0.383 (0.617)
-     - 0.156 (0.844)
-     - 0.271 (0.729)
-     - 0.684 (0.316)
-     - 0.67 (0.33)
+     - 0.477 (0.523)
+     - 0.003 (0.997)
+     - 0.2 (0.8)
+     - 0.222 (0.778)
+     - 0.219 (0.781)
    * - logic_bench
      - at most 0
      - 0 (0)
@@ -415,7 +415,7 @@ Every figure in this section is from the run on commit ba2b428 of 2026-12-26 (``
      -
      -
      -
-   * - Starving current against three times isum, 2.5 to 20 uA (%)
+   * - Starving current against three times isum, 2.5 to 20 uA, schematic (%)
      - at most 10
      - 58.7 (-48.7), missed
      - 28.1 (-18.1), missed
@@ -425,42 +425,56 @@ Every figure in this section is from the run on commit ba2b428 of 2026-12-26 (``
    * - Ring with both bias lines at the rails (MHz)
      - at least 700
      - 1135.2 (435.2)
-     - 711.4 (11.4)
-     - 699.6 (-0.39), missed
+     - 711.5 (11.5)
+     - 699.7 (-0.32), missed
      - 1116.8 (416.8)
-     - 1695.3 (995.3)
+     - 1695.4 (995.4)
    * - Least step across the carries, 30 seeds (MHz)
      - at least 0
-     - 2.271 (2.271), worst of 30 seeds
+     - 2.407 (2.407), worst of 30 seeds
      -
      -
      -
      -
    * - Largest step across the carries, 30 seeds (MHz)
      - at most 8
-     - 5.148 (2.852), worst of 30 seeds
+     - 5.365 (2.635), worst of 30 seeds
      -
      -
      -
      -
+   * - Frequency sigma over mean from mismatch, code 32, 30 seeds, schematic
+     - at most 0.03
+     - 0.02272 (0.00728)
+     - 0.02417 (0.00583)
+     - 0.02088 (0.00912)
+     - 0.0169 (0.0131)
+     - 0.03337 (-0.00337), missed
    * - Lock point at 0 and 100 C after a trim at 27 C, inside the window by (mV)
      - at least 0
-     - 17.4 (17.4)
-     - 24.4 (24.4)
-     - 24.4 (24.4)
-     - 27.8 (27.8)
-     - 38.8 (38.8)
-   * - Bandwidth from vctrl to the NMOS line (MHz)
+     - 12.7 (12.7)
+     - 28.5 (28.5)
+     - 28.5 (28.5)
+     - 21.9 (21.9)
+     - 44.8 (44.8)
+   * - Bandwidth from vctrl to the NMOS line, schematic, ring stages held at the rails (MHz)
      - at least 20
-     - 27.6 (7.6)
-     - 43.0 (23.0)
-     - 30.0 (10.0)
-     - 27.2 (7.2)
-     - 29.4 (9.4)
+     - 28.2 (8.2)
+     - 44.0 (24.0)
+     - 30.8 (10.8)
+     - 27.9 (7.9)
+     - 30.1 (10.1)
+   * - Least Vds - Vdsat in the input stage, 0.80 to 0.90 V, schematic (mV)
+     - at least 0
+     - 53.8 (53.8)
+     - 23.6 (23.6)
+     - 50.6 (50.6)
+     - 38.2 (38.2)
+     - 74.1 (74.1)
 
-Over the five corners the code range runs from 247.8 to 337.2 MHz at code 0 and from 448.0 to 598.8 MHz at code 63, and the largest step between codes is 4.5 to 6.1 MHz. The gain at the picked code runs from 334.9 MHz/V (ss_1p08V_100C, upper half) to 981.7 MHz/V (ff_1p32V_0C, lower half), so at ss_1p08V_100C your loop sees an upper-half gain 4 % under 350 MHz/V. Pushing is the worst of code 0, the picked code and code 63. It reaches 36.8 % at code 0 at ss_1p08V_0C, while the picked code there moves 12.2 % and every other corner 14.8 to 23.1 %. These misses stand in ``signoff/pending``.
+Over the five corners the code range runs from 250.1 to 341.9 MHz at code 0 and from 449.1 to 599.2 MHz at code 63, and the largest step between codes is 4.5 to 6.1 MHz. The gain at the picked code runs from 337.8 MHz/V (ss_1p08V_100C, upper half) to 988.3 MHz/V (ff_1p32V_0C, lower half), so at ss_1p08V_100C your loop sees an upper-half gain 3.5 % under 350 MHz/V. Pushing is the worst of code 0, the picked code and code 63. It reaches 37.1 % at code 0 at ss_1p08V_0C, while the picked code there moves 12.3 % and every other corner 14.8 to 22.6 %. These misses stand in ``signoff/pending``.
 
-The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core. The specification states it on the schematic, where 30 seeds of every device's mismatch read 2.41 % at code 32 (``python3 -m talrin.mismatch`` on the cells of commit 89190d7, 2026-12-26). The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48. The tuning bandwidth is read at the NMOS bias line. The PMOS line's own -3 dB point lies at 11.6 to 17.1 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
+The control-pin rows run at every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the figure is the simulator's floor. The sigma row was simulated on the extracted core. The specification states it on the schematic, where 30 seeds of every device's mismatch read 2.41 % at code 32 at tt_1p20V_27C (``python3 -m talrin.mismatch`` on the cells of commit 89190d7, 2026-12-26). At ff_1p32V_0C the spread misses 3 %: on the committed cells the ``sigma_corners`` row, 30 seeds at each corner on the schematics, reads 2.27, 2.42, 2.09, 1.69 and 3.34 % at tt_1p20V_27C, ss_1p08V_0C, ss_1p08V_100C, ff_1p08V_100C and ff_1p32V_0C, and the miss stands in ``signoff/pending``. The carry rows are the project's own and hold the step limits under mismatch at codes 7 to 8, 15 to 16, 31 to 32 and 47 to 48, with each sample's ring curve fitted on the schematics. The tuning bandwidth is read at the NMOS bias line of the schematics, with the ring's stages held at the rails. The PMOS line's own -3 dB point lies at 11.9 to 17.4 MHz, which a loop of about 2 MHz bandwidth sees as a small extra phase lag. The phase noise is an estimate from ``.noise`` of the bias blocks and the ring's thermal bound.
 
 The counter logic passed its self-checking testbench and its reset test in Icarus, with no failure and no unknown output. The stock OpenROAD flow routed it with no violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate. Setup slack was 0.182 ns at the slow corner and 0.659 ns at the fast one, and hold slack 0.275 and 0.116 ns.
 
@@ -469,18 +483,18 @@ Plots
 
 .. figure:: frequency_vs_control.png
 
-   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, settled windows, run of commit 89190d7 (2026-12-26).
+   Frequency against control voltage at the picked code of each corner, with 400 MHz and the specification's 4 % window at 0.85 V. Extracted core, settled windows, sign-off run of 2026-12-27 on the committed cells.
 
 .. figure:: frequency_vs_code.png
 
-   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. The lines are the model built at each corner, and the dots the extracted core at codes 0 to 3, the four major carries and 60 to 63. Run of commit 89190d7 (2026-12-26).
+   Frequency against trim code at 0.85 V, with the specification's limits on codes 0 and 63. The lines are the model built at each corner, and the dots the extracted core at codes 0 to 3, the four major carries and 60 to 63. Sign-off run of 2026-12-27 on the committed cells.
 
 You can draw both plots from any sign-off run folder with ``python3 doc/plots.py build/signoff/talrin``, which needs matplotlib. The script stops with an error on a missing corner or record rather than drawing part of a curve.
 
 Drift of a trimmed part over temperature
 ----------------------------------------
 
-The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (run of commit ba2b428, 2026-12-26, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
+The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vctrl`` at 0.85 V, and then finds the control voltage that gives 400 MHz at 0 C and at 100 C at the code it picked (run of 2026-12-27 above, extracted core, settled windows). The ``trim_hold`` row holds that voltage inside 0.80 to 0.90 V.
 
 .. list-table::
    :header-rows: 1
@@ -493,22 +507,22 @@ The ``trim`` bench trims at 27 C at each corner's process and supply, with ``vct
    * - tt, 1.20 V
      - 35
      - 0.860
-     - 0.817
-     - 17.4
+     - 0.813
+     - 12.7
    * - ss, 1.08 V
      - 39
-     - 0.853
-     - 0.876
-     - 24.4
+     - 0.855
+     - 0.872
+     - 28.5
    * - ff, 1.08 V
      - 17
-     - 0.861
-     - 0.828
-     - 27.8
+     - 0.860
+     - 0.822
+     - 21.9
    * - ff, 1.32 V
      - 22
      - 0.852
-     - 0.861
-     - 38.8
+     - 0.855
+     - 44.8
 
-At tt the lock point falls 42 mV from 0 to 100 C, because the thick-oxide input's gate-source voltage falls a little faster than its thin-oxide twin's. At ss and 1.08 V it rises 22 mV, because the ring slows with temperature there. A part trimmed at 27 C keeps its lock point between 0.81 and 0.88 V from 0 to 100 C at these four process and supply points, and between 0.81 and 0.87 V at the crossings with wcs resistors and at ss and 1.32 V (design notes, crossings).
+At tt the lock point falls 48 mV from 0 to 100 C, because the thick-oxide input's gate-source voltage falls a little faster than its thin-oxide twin's. At ss and 1.08 V it rises 17 mV, because the ring slows with temperature there. A part trimmed at 27 C keeps its lock point between 0.81 and 0.88 V from 0 to 100 C at these four process and supply points, and between 0.81 and 0.87 V at the crossings with wcs resistors and at ss and 1.32 V on the cells of commit ba2b428, which were not run again on these cells (design notes, crossings).

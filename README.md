@@ -36,29 +36,29 @@ Beside the macro you get its production trim procedure and the logic that it rea
 
 ## Results
 
-Every figure in this section is from one run on commit ba2b428: `signoff run signoff/talrin.toml --only spec` in the project's checkout on 2026-12-26, which ran the macro's rows at the five corners of the locked limits and left out the lock check and the planted faults. That run ended `SIGNOFF FAIL` because the `osc` bench's last time step collapsed ("timestep too small" at 90 ns) at ss_1p08V_100C and ff_1p08V_100C, so the `function` row has no figure from it at those corners; the bench now caps its step at 10 ps, and the `function` figures there are from `signoff sim signoff/talrin.toml osc` with that cap on the same cells (2026-12-26). The CI run of the following commit repeats every row and the faults (run table below). The macro's benches simulated the drawn core after extraction (Magic, C only) with the schematic buffer and flop. The `trim`, `codes`, `supply` and `carries` benches also ran the schematics of the input stage, DAC, divider and bias at DC for the model, and the `mirror` and `tuning` benches run schematics only. `spec/values.csv` labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, with the `function` row added from the `osc` runs.
+Every figure in this section is from one run: `signoff run signoff/talrin.toml` in the project's checkout on 2026-12-27 (17:10 to 17:55 UTC), on the committed cells and benches but for the `osc` deck, which then ran 75 ns. In that run 13 of the 30 `sigma` samples found no two settled windows, so the deck now runs 100 ns, and the `function` and `sigma` rows are from `signoff sim signoff/talrin.toml osc` at each corner with the 100 ns deck on the same cells (2026-12-27). The run ended `SIGNOFF FAIL` on that `sigma` error alone; every other miss stands in `signoff/pending`, and its three planted faults were caught. The macro's benches simulated the drawn core after extraction (Magic, C only, with the parallel fingers of each device merged into one instance by `layout/merge_parallel.py`) with the schematic buffer and flop. The `trim`, `codes`, `supply` and `carries` benches also ran the schematics of the input stage, DAC, divider and bias at DC for the model; the `carries` bench fits its ring curve to each sample's macro on the schematics of its blocks, and the `mirror`, `tuning` and `schematic` benches run schematics only. `spec/values.csv` labels every value "schematic", which is the tool's label for this configuration. Each cell gives the value and, in parentheses, its margin to the nearer limit (negative where the limit is missed). The table was printed by `python3 doc/results.py build/signoff/talrin` from that run, with the `function` and `sigma` rows taken from the `osc` runs.
 
 | Row | Limit | Unit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
 |---|---|---|---|---|---|---|---|
-| function_tt | 35 to 100 | MHz | 58.8 (23.8) |  |  |  |  |
-| function | at least 90 | % | 103.6 (13.6) | 109.7 (19.7) | 106.6 (16.6) | 103.3 (13.3) | 102.4 (12.4) |
-| trim_model | at most 2 | % | 0.104 (1.896) | 0.171 (1.829) | 0.305 (1.695) | 0.38 (1.62) | 0.366 (1.634) |
-| trim_freq | at most 4 | % | 0.032 (3.968) | 0.343 (3.657) | 0.451 (3.549) | 0.463 (3.537) | 0.482 (3.518) |
-| model_agree | at most 2 | % | 0.072 (1.928) | 0.172 (1.828) | 0.145 (1.855) | 0.082 (1.918) | 0.116 (1.884) |
-| range_low | at most 360 | MHz | 249.8 (110.2) | 257.9 (102.1) | 247.8 (112.2) | 337.2 (22.8) | 271.3 (88.7) |
-| range_high | at least 440 | MHz | 496.0 (56.0) | 453.1 (13.1) | 448.0 (8.0) | 575.9 (135.9) | 598.8 (158.8) |
-| monotonic | at least 0 | MHz | 3.068 (3.068) | 1.865 (1.865) | 1.975 (1.975) | 2.854 (2.854) | 3.774 (3.774) |
-| step | at most 8 | MHz | 4.979 (3.021) | 4.803 (3.197) | 4.512 (3.488) | 4.897 (3.103) | 6.088 (1.912) |
-| kvco_low | 350 to 1000 | MHz/V | 586.8 (236.8) | 400.3 (50.3) | 363.4 (13.4) | 692.3 (307.7) | 981.7 (18.3) |
-| kvco_high | 350 to 1000 | MHz/V | 566.9 (216.9) | 368.7 (18.7) | 334.9 (-15.1), missed | 642.3 (292.3) | 950.5 (49.5) |
-| kvco_monotonic | at least 0 | MHz | 5.567 (5.567) | 3.552 (3.552) | 3.224 (3.224) | 6.219 (6.219) | 9.31 (9.31) |
-| ctrl_leak | at most 100 | pA | 8.9e-06 (100.0) | 8.86e-06 (100.0) | 8.86e-06 (100.0) | 8.9e-06 (100.0) | 8.9e-06 (100.0) |
-| pushing | at most 25 | % | 14.8 (10.2) | 36.8 (-11.8), missed | 16.6 (8.4) | 23.1 (1.9) | 15.0 (10.0) |
-| power | at most 180 | uW | 170.5 (9.5) |  |  |  |  |
-| power_stretch | at most 120 | uW | 170.5 (-50.5), missed |  |  |  |  |
-| sigma | at most 0.03 |  | 0.02401 (0.00599) |  |  |  |  |
-| phase_noise | -110 to -85 | dBc/Hz | -76.2 (-8.8), missed |  |  |  |  |
-| count_window | at most 1 | count | 0.383 (0.617) | 0.156 (0.844) | 0.271 (0.729) | 0.684 (0.316) | 0.67 (0.33) |
+| function_tt | 35 to 100 | MHz | 58.7 (23.7) |  |  |  |  |
+| function | at least 90 | % | 103.6 (13.6) | 109.7 (19.7) | 106.4 (16.4) | 103.2 (13.2) | 102.4 (12.4) |
+| trim_model | at most 2 | % | 0.196 (1.804) | 0.069 (1.931) | 0.006 (1.994) | 0.305 (1.695) | 0.283 (1.717) |
+| trim_freq | at most 4 | % | 0.122 (3.878) | 0.242 (3.758) | 0.133 (3.867) | 0.411 (3.589) | 0.378 (3.622) |
+| model_agree | at most 2 | % | 0.073 (1.927) | 0.173 (1.827) | 0.139 (1.861) | 0.106 (1.894) | 0.095 (1.905) |
+| range_low | at most 360 | MHz | 250.1 (109.9) | 257.1 (102.9) | 250.1 (109.9) | 341.9 (18.1) | 271.6 (88.4) |
+| range_high | at least 440 | MHz | 496.3 (56.3) | 452.9 (12.9) | 449.1 (9.1) | 578.6 (138.6) | 599.2 (159.2) |
+| monotonic | at least 0 | MHz | 3.062 (3.062) | 1.873 (1.873) | 1.957 (1.957) | 2.84 (2.84) | 3.747 (3.747) |
+| step | at most 8 | MHz | 4.94 (3.06) | 4.813 (3.187) | 4.497 (3.503) | 4.853 (3.147) | 6.081 (1.919) |
+| kvco_low | 350 to 1000 | MHz/V | 581.6 (231.6) | 377.1 (27.1) | 356.9 (6.9) | 701.1 (298.9) | 988.3 (11.7) |
+| kvco_high | 350 to 1000 | MHz/V | 571.8 (221.8) | 364.8 (14.8) | 337.8 (-12.2), missed | 653.6 (303.6) | 963.4 (36.6) |
+| kvco_monotonic | at least 0 | MHz | 5.629 (5.629) | 3.553 (3.553) | 3.271 (3.271) | 6.314 (6.314) | 9.42 (9.42) |
+| ctrl_leak | at most 100 | pA | 9.91e-06 (100.0) | 9.91e-06 (100.0) | 9.91e-06 (100.0) | 9.91e-06 (100.0) | 9.91e-06 (100.0) |
+| pushing | at most 25 | % | 14.8 (10.2) | 37.1 (-12.1), missed | 16.4 (8.6) | 22.6 (2.4) | 15.0 (10.0) |
+| power | at most 180 | uW | 170.3 (9.7) |  |  |  |  |
+| power_stretch | at most 120 | uW | 170.3 (-50.3), missed |  |  |  |  |
+| sigma | at most 0.03 |  | 0.02314 (0.00686) |  |  |  |  |
+| phase_noise | -110 to -85 | dBc/Hz | -76.1 (-8.9), missed |  |  |  |  |
+| count_window | at most 1 | count | 0.477 (0.523) | 0.003 (0.997) | 0.2 (0.8) | 0.222 (0.778) | 0.219 (0.781) |
 | logic_bench | at most 0 |  | 0 (0) |  |  |  |  |
 | logic_reset | at most 0 |  | 0 (0) |  |  |  |  |
 | flow_vco_period | at most 1 | ns | 1 (0) |  |  |  |  |
@@ -70,19 +70,21 @@ Every figure in this section is from one run on commit ba2b428: `signoff run sig
 | flow_hold_fast | at least 0 | ns | 0.1157 (0.1157) |  |  |  |  |
 | flow_routed | at most 0 |  | 0 (0) |  |  |  |  |
 | mirror | at most 10 | % | 58.7 (-48.7), missed | 28.1 (-18.1), missed | 43.6 (-33.6), missed | 68.9 (-58.9), missed | 81.5 (-71.5), missed |
-| ceiling | at least 700 | MHz | 1135.2 (435.2) | 711.4 (11.4) | 699.6 (-0.39), missed | 1116.8 (416.8) | 1695.3 (995.3) |
-| carry_monotonic | at least 0 | MHz | 2.271 (2.271), worst of 30 seeds |  |  |  |  |
-| carry_step | at most 8 | MHz | 5.148 (2.852), worst of 30 seeds |  |  |  |  |
-| trim_hold | at least 0 | mV | 17.4 (17.4) | 24.4 (24.4) | 24.4 (24.4) | 27.8 (27.8) | 38.8 (38.8) |
-| tuning_bw | at least 20 | MHz | 27.6 (7.6) | 43.0 (23.0) | 30.0 (10.0) | 27.2 (7.2) | 29.4 (9.4) |
+| ceiling | at least 700 | MHz | 1135.2 (435.2) | 711.5 (11.5) | 699.7 (-0.32), missed | 1116.8 (416.8) | 1695.4 (995.4) |
+| carry_monotonic | at least 0 | MHz | 2.407 (2.407), worst of 30 seeds |  |  |  |  |
+| carry_step | at most 8 | MHz | 5.365 (2.635), worst of 30 seeds |  |  |  |  |
+| sigma_corners | at most 0.03 |  | 0.02272 (0.00728) | 0.02417 (0.00583) | 0.02088 (0.00912) | 0.0169 (0.0131) | 0.03337 (-0.00337), missed |
+| trim_hold | at least 0 | mV | 12.7 (12.7) | 28.5 (28.5) | 28.5 (28.5) | 21.9 (21.9) | 44.8 (44.8) |
+| tuning_bw | at least 20 | MHz | 28.2 (8.2) | 44.0 (24.0) | 30.8 (10.8) | 27.9 (7.9) | 30.1 (10.1) |
+| vi_headroom | at least 0 | mV | 53.8 (53.8) | 23.6 (23.6) | 50.6 (50.6) | 38.2 (38.2) | 74.1 (74.1) |
 
-Every transistor frequency of the `trim`, `codes` and `supply` benches comes from a settled window, the last two windows of eight periods of a run that agree within 0.2 %. The `codes` rows take the worse of the model's 64-code record and the transistors at codes 0 to 3, the four major carries and 60 to 63. The `supply` row takes the worst of code 0, the code that the procedure picks on the model, and code 63.
+Every transistor frequency of the `trim`, `codes`, `supply`, `carries` and `schematic` benches comes from a settled window, the last two windows of eight periods that agree within 0.2 %. Each point is one transient in ngspice's pipe mode, judged every 5 ns and run on from where it stopped until its windows agree. The `codes` rows take the worse of the model's 64-code record and the transistors at codes 0 to 3, the four major carries and 60 to 63. The `supply` row takes the worst of code 0, the code that the procedure picks on the model, and code 63.
 
-With the divider in place of the sink, the step, the lower-half gain, the code range and the pushing at ff_1p08V_100C hold at the five corners, and with the wider thin-oxide twin of the input pair a part trimmed at 27 C holds its lock point 17.4 to 38.8 mV inside the window at 0 and 100 C. The model now takes the divider's share of the summed current at every control voltage and agrees with the transistors within 0.23 % over the window at every corner (the worst held-out point of the `trim` bench reads 0.13 to 0.23 %). Four rows stay open in `signoff/pending`. The upper-half gain at ss_1p08V_100C reads 334.9 MHz/V against 350, because the ring gains per master microamp 2.7 times more at ff_1p32V_0C than there, and a divider that steers harder at ff also steers harder at a higher supply. The pushing at code 0 at ss_1p08V_0C reads 36.8 %, because the divider's triodes are nearly off at 1.08 V there and conduct at 1.20 V. The ceiling at ss_1p08V_100C is 0.39 MHz short, and the mirror row misses after four attempts. The design notes give the sizing runs of the divider and the input pair, the points that were tried and the limits that pull against each other.
+With the divider in place of the sink, the step, the lower-half gain, the code range and the pushing at ff_1p08V_100C hold at the five corners, and with the wider thin-oxide twin of the input pair a part trimmed at 27 C holds its lock point 12.7 to 44.8 mV inside the window at 0 and 100 C. The input pair's tail diode and sinks are four 4/4 um fingers each, and every transistor of the input stage keeps 23.6 to 74.1 mV of Vds over Vdsat from 0.80 to 0.90 V at the five corners (`vi_headroom`), where the single 2/2 um sink under the thick-oxide input had left saturation by 31.3 mV at ss_1p08V_0C. The model takes the divider's share of the summed current at every control voltage and agrees with the transistors within 0.23 % over the window at every corner (the worst held-out point of the `trim` bench reads 0.11 to 0.23 %). Five rows stay open in `signoff/pending`. The upper-half gain at ss_1p08V_100C reads 337.8 MHz/V against 350, because the ring gains per master microamp 2.7 times more at ff_1p32V_0C than there, and a divider that steers harder at ff also steers harder at a higher supply. The pushing at code 0 at ss_1p08V_0C reads 37.1 %, because the divider's triodes are nearly off at 1.08 V there and conduct at 1.20 V. The spread from mismatch at ff_1p32V_0C reads 3.34 % against 3 % after seven attempts (mismatch table below). The ceiling at ss_1p08V_100C is 0.32 MHz short, and the mirror row misses after four attempts. The design notes give the sizing runs of the divider and the input pair, the points that were tried and the limits that pull against each other.
 
-The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset. The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. The three planted faults were caught: the thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC drawn with 4 of its 8 units (`tests/faults/dac_bit3_4.patch`) failed monotonic at the carry from code 7 to 8.
+The logic rows ran once. The Icarus testbench found no failure and no unknown output after reset. The counter logic went through the stock OpenROAD flow to a routed design with no routing violation, timed with the divider's clock at 1.0 ns, the counter's at 2.0 ns and a 5 % derate early and late. The run above caught its three planted faults. In `signoff run signoff/talrin.toml --only faults` on the committed tree (2026-12-27) each fault's own run failed its row: the thin-oxide input (`tests/faults/lv_input.patch`) failed ctrl_leak, the window of 17 reference periods (`tests/faults/window_17.patch`) failed logic_bench, and bit 3 of the DAC sized with 4 of its 8 units in the schematic that the core is drawn from (`tests/faults/dac_bit3_4.patch`), which LVS still matches, failed monotonic at all five corners, -12.8 to -17.9 MHz at the carry from code 7 to 8. That run was stopped before its comparison run on the clean tree had finished, so it printed no verdict; in the run above the same DAC patch was judged by carry_monotonic, and caught.
 
-The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, which reads 2.41 % (mismatch table below), and the extracted core 2.40 % (`sigma` row above). The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
+The ctrl_leak bench runs every process corner at 100 C and 1.32 V. The HV model carries no gate current, so the control-pin figure is the simulator's floor. The specification states the mismatch spread on the schematic, which reads 2.27 to 3.34 % over the five corners (`sigma_corners`), and the extracted core 2.31 % at tt_1p20V_27C (`sigma`). In the extracted netlist the merged fingers of one device share one draw of the kit's width and length offsets, while their threshold and mobility draws scale with their summed area as the fingers' own would. The phase-noise figure is an estimate from `.noise` of the bias blocks and the ring's thermal bound. `doc/datasheet.rst` is the user guide, `doc/design_notes.rst` gives the sizing runs, the attempts at each open row and every design failure, and `doc/design_review.rst` the review cases and what covers them.
 
 The `osc` bench starts from the DC operating point with one ring node kicked. The start-up from a supply ramp is the `core` deck's (below).
 
@@ -92,31 +94,36 @@ The `osc` bench starts from the DC operating point with one ring node kicked. Th
 
 ### The drawn core
 
-`layout/talrin_core.py` draws the input stage with its DAC, the divider, the bias and the ring from the schematic netlists, in 22 rows, 68.39 by 181.86 um (12,437 um2). On commit 89190d7 `signoff run signoff/talrin_core.toml` (2026-12-26, in the project's checkout) ended `SIGNOFF PASS`: no DRC error, a match by LVS, the row `function_core` (the extracted core from a supply ramp, driving the schematic buffer and the flop) at a swing of 106.9 to 111.5 % over the five corners against at least 90 %, and its planted fault (the thin-oxide input) caught by LVS. `make rules` on the same commit found every N+ area within 16.97 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. The DAC units lie in a grid about a common centroid with the reference diode interleaved and dummies at the ends, the mirror masters sit beside their starving devices, and the ring is folded into two rows. The input pair's reference and tail copies are drawn as fingered devices in the PMOS rows, not in the DAC's array.
+`layout/talrin_core.py` draws the input stage with its DAC, the divider, the bias and the ring from the schematic netlists, in 23 rows, 68.39 by 191.13 um (13,072 um2). `make layout` then runs Magic's extraction (`signoff extract layout/extract.toml talrin_core`, which also runs the LVS match) and `layout/merge_parallel.py`, which writes each device's parallel fingers as one instance of `m` fingers with their mean junction areas and leaves out the dummies whose four terminals lie on one net: 549 transistors become 98 instances, and code 32 at tt_1p20V_27C reads 389.0608 MHz on both netlists in a quarter of the ngspice time. Both configurations simulate that netlist (`extracted`). On the committed tree `signoff run signoff/talrin_core.toml` (2026-12-27, in the project's checkout) ended `SIGNOFF PASS`: no DRC error, a match by LVS, the row `function_core` (the extracted core from a supply ramp, driving the schematic buffer and the flop) at a swing of 106.76 to 111.58 % over the five corners against at least 90 %, read at the frequency's peak after the ramp (`signoff/pending`, `startup_settling`), and its planted fault (the thin-oxide input) caught by LVS. `make rules` on the same tree found every N+ area within 16.97 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. The DAC units lie in a grid about a common centroid with the reference diode interleaved and dummies at the ends, the mirror masters sit beside their starving devices, and the ring is folded into two rows. The input pair's reference and tail copies are drawn as fingered devices in the PMOS rows, not in the DAC's array.
 
 ![Drawn core](doc/talrin_core_layout.png)
 
 ### Mismatch by device group
 
-`python3 -m talrin.mismatch` ran 30 seeds of the kit's mismatch on one device group at a time, on the schematics of the divider cells of commit 89190d7 at tt_1p20V_27C, code 32 and 0.85 V, on 2026-12-26 (two workers, 2,438 s of ngspice, beside other runs). Budget is the plan's allocation, and estimate the script's figure from the kit's coefficients; the `nmos` and `pmos` estimates use the measured gm/Id of the NMOS master (16.59 /V) and the PMOS diode (12.75 /V).
+`python3 -m talrin.mismatch --corner ff_1p32V_0C --parts` ran 30 seeds of the kit's mismatch on one part of the macro at a time, on the schematics of the committed cells at ff_1p32V_0C, code 32 and 0.85 V, on 2026-12-27 (two workers, 5,557 s of ngspice, beside other runs). That corner has the largest spread. Each run reads the last eight periods of 45 ns, not a settled window, so the figures rank the parts and the `sigma_corners` row gives the spread. Budget is the plan's allocation, and estimate the script's figure from the kit's coefficients with the measured gm/Id of the NMOS master and the PMOS diode.
 
 | Group | Devices | Samples | Mean (MHz) | sigma/mean (%) | 90 % interval (%) | Share of variance (%) | Budget (%) | Estimate (%) |
 |---|---|---|---|---|---|---|---|---|
-| dac | reference diode, DAC units and switches | 30 | 375.90 | 0.14 | 0.11 to 0.18 | 0.3 | 0.8 |  |
-| input | HV pair, rppd, reference and tail copies, PMOS mirror | 30 | 375.60 | 1.28 | 1.06 to 1.64 | 22.1 | 0.8 |  |
-| nmos | NMOS master against starving NMOS | 30 | 376.56 | 2.00 | 1.65 to 2.55 | 53.4 | 1.2 | 1.73 |
-| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 375.80 | 0.98 | 0.81 to 1.25 | 12.9 | 0.8 | 0.89 |
-| ring | ring switching pairs and buffer | 30 | 375.65 | 0.49 | 0.41 to 0.63 | 3.3 | 0.8 |  |
-| divide | proportional divider | 30 | 376.48 | 0.78 | 0.64 to 1.00 | 8.1 |  |  |
-| flop | divide-by-two flop | 30 | 375.84 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
-| all | every device | 30 | 375.13 | 2.41 | 1.99 to 3.08 |  | 2.2 |  |
-| root sum of squares | groups above | | | 2.73 | | | | |
+| dac | reference diode, DAC units and switches | 30 | 400.58 | 0.17 | 0.14 to 0.21 | 0.2 | 0.8 |  |
+| input_pair | HV input, thin-oxide twin and their degeneration | 30 | 400.69 | 0.26 | 0.21 to 0.33 | 0.5 |  |  |
+| input_tail | tail copy, tail diode and the two sinks | 30 | 400.83 | 0.67 | 0.56 to 0.86 | 3.4 |  |  |
+| input_reference | reference copy, its resistor and filter | 30 | 400.48 | 0.58 | 0.48 to 0.74 | 2.5 |  |  |
+| input_mirror | PMOS diode and mirror into isum | 30 | 400.30 | 0.91 | 0.75 to 1.16 | 6.1 |  |  |
+| master | NMOS master and its gate line | 30 | 400.81 | 2.42 | 2.00 to 3.10 | 43.6 |  |  |
+| starving_nmos | starving NMOS | 30 | 400.12 | 0.63 | 0.52 to 0.81 | 3.0 |  |  |
+| pmos | NMOS copy and PMOS diode against starving PMOS | 30 | 400.45 | 1.85 | 1.53 to 2.37 | 25.5 | 0.8 | 1.75 |
+| ring | ring switching pairs and buffer | 30 | 400.22 | 0.32 | 0.27 to 0.42 | 0.8 | 0.8 |  |
+| steering | divider's steering diode | 30 | 400.57 | 1.34 | 1.10 to 1.71 | 13.3 |  |  |
+| degeneration | divider's triodes and resistor | 30 | 400.54 | 0.38 | 0.32 to 0.49 | 1.1 |  |  |
+| flop | divide-by-two flop | 30 | 400.49 | 0.00 | 0.00 to 0.00 | 0.0 |  |  |
+| all | every device | 30 | 401.78 | 3.30 | 2.72 to 4.22 |  | 2.2 |  |
+| root sum of squares | groups above | | | 3.66 | | | | |
 
-With every device's mismatch on, the schematics spread 2.41 %, under the specification's 3 % for the schematic, and the extracted core reads 2.40 % (`sigma` row above). Both miss the plan's budget of 2.2 %. The NMOS master carries half the variance and the input stage a fifth: the master runs on the share of `isum` that the divider leaves it, about 9.5 uA at tt (design notes, mismatch). The budget stands in `signoff/pending` as `sigma_budget`.
+The NMOS master carries 44 % of the variance and its copy into the PMOS diode, with that diode, a quarter. At this corner the master keeps about 9 of the 25 uA of `isum`, and the ring, at about a quarter of its ceiling, passes most of a current error into frequency. The design notes (design failures, spread at the fast, cold corner) give the attempts at the row. The plan's budget of 2.2 % stands in `signoff/pending` as `sigma_budget`.
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block, with the `codes` and `trim` benches, at ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners. Its run of 2026-12-26 on the divider cells with the narrower twin finished all eight crossings: the code range and the gain held at every one, while code 63 at ss, 1.32 V and 0 C ran at 430.5 MHz, under 440, and the lock point after a 27 C trim fell 4.0 to 7.7 mV under the window at three of them. With the wider twin those three crossings were run again: the lock point holds by 13.6 to 18.1 mV, and code 63 at ss, 1.32 V and 0 C reads 436.9 MHz, which stands in `signoff/pending`. The design notes give the table.
+`make crossings` runs the shortest bench of each block, with the `codes` and `trim` benches, at ff at 1.32 V and 100 C, ss at 1.32 V and 0 C, and the passive corners crossed with the five corners. Its run of 2026-12-26 on the divider cells with the narrower twin finished all eight crossings: the code range and the gain held at every one, while code 63 at ss, 1.32 V and 0 C ran at 430.5 MHz, under 440, and the lock point after a 27 C trim fell 4.0 to 7.7 mV under the window at three of them. With the wider twin those three crossings were run again: the lock point holds by 13.6 to 18.1 mV, and code 63 at ss, 1.32 V and 0 C reads 436.9 MHz. On the committed cells, with the tail of four 4/4 um fingers, it reads 436.6 MHz (`signoff sim signoff/talrin.toml codes --corner ss_1p08V_0C --at vdd=1.32`, 2026-12-27), which stands in `signoff/pending`; the other crossings were not run again on these cells. The design notes give the table.
 
 ## Using it
 
@@ -125,7 +132,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KLayout's P
 ```
 make sim          # whole circuit at tt_1p20V_27C: frequency, swing, gain and power
 make test         # pytest, the core's own layout rules, signoff run on every configuration, the run table and the open items
-make layout       # draw the core: build/gds/talrin_core.gds and doc/talrin_core_layout.png
+make layout       # draw the core (build/gds/talrin_core.gds, doc/talrin_core_layout.png; PNG= for none), extract it and merge its fingers
 make rules        # the kit's latch-up tie distance and wide-metal spacing on the drawn core
 make characterise # dc, mirror, ceiling, ring and spread at every corner, with their run times
 make budget       # gain at 400 MHz and drift after trim at every corner, from the dc and spread benches
@@ -146,7 +153,7 @@ make dac          # type out cells/talrin_dac.spice again from cells/gen_dac.py
 | `benches/` | ngspice decks, the shared bench fixture, the counter's Icarus testbench and its top for `d_cosim` |
 | `rtl/` | the divide-by-two flop and the frequency counter in SystemVerilog |
 | `flow/` | the OpenROAD flow script, its configuration and constraints for the counter logic |
-| `layout/` | the core's drawing script and the script that measures the kit's latch-up and wide-metal rules |
+| `layout/` | the core's drawing script, the configuration for Magic's extraction and the script that merges its parallel fingers, and the script that measures the kit's latch-up and wide-metal rules |
 | `talrin/` | waveform measurements, the decks' post-processor, the frequency model with its phase-noise estimate, the trim procedure and the model's counter, the command benches (trim, codes, supply, ceiling, count, logic, flow), the mismatch, budget and crossings runs and the run-time table |
 | `signoff/` | the locked limits, the configurations, the crossings configuration and the open items |
 | `tests/` | pytest tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
@@ -154,21 +161,22 @@ make dac          # type out cells/talrin_dac.spice again from cells/gen_dac.py
 
 ## Run table
 
-ngspice analysis seconds on one thread, from the CI run of commit 91a96ca (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26, 20:55 to 22:26; `make runtime` on its build folder). The machine ran eight simulations at a time. Each code of the `codes` and `supply` benches and each point of the `trim` bench is its own ngspice process, and the longest single process was the count window at ff_1p32V_0C, 488 s, under the 15 minutes that one process may take. The `logic` and `flow` benches run no ngspice. The rows of the macro took 3,172 s of wall time in `signoff run` and the three faults 2,145 s.
+ngspice analysis seconds on one thread, from the run of the Results section (`signoff run signoff/talrin.toml` in the project's checkout, 2026-12-27, 17:10 to 17:55 UTC, the `osc` deck then at 75 ns; `make runtime` on its build folder). That machine ran eight simulations at a time, each slower than alone: a point of the `codes` deck that took 14.0 s alone took 14 to 20 s there. Each point of the `codes`, `supply` and `trim` benches and each transient of the `carries` and `schematic` benches is one ngspice process in pipe mode; the longest single process was the count window at ff_1p32V_0C, 199 s. The `logic` and `flow` benches run no ngspice.
 
 | Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
 |---|---|---|---|---|---|
-| `osc` | 82 | 77 | 77 | 84 | 85 |
-| `osc`, 30 mismatch samples | 2392 |  |  |  |  |
-| `tune` | 103 |  |  |  |  |
-| `codes` | 787 | 626 | 638 | 686 | 791 |
-| `carries`, 30 mismatch samples | 5682 |  |  |  |  |
-| `count` | 443 | 441 | 424 | 467 | 488 |
-| `supply` | 742 | 617 | 635 | 740 | 651 |
-| `leak` (at 100 C and 1.32 V) | 1 | 1 | under 1 | 1 | 1 |
-| `trim` | 740 | 988 | 980 | 1394 | 1413 |
-| `ceiling` | 53 | 55 | 53 | 55 | 60 |
+| `osc` | 35 | 32 | 30 | 35 | 31 |
+| `osc`, 30 mismatch samples | 499 |  |  |  |  |
+| `tune` | 67 |  |  |  |  |
+| `codes` | 216 | 238 | 228 | 218 | 272 |
+| `carries`, 30 mismatch samples | 1791 |  |  |  |  |
+| `count` | 184 | 189 | 185 | 195 | 199 |
+| `supply` | 176 | 189 | 169 | 170 | 150 |
+| `leak` (at 100 C and 1.32 V) | under 1 | under 1 | under 1 | under 1 | under 1 |
+| `trim` | 270 | 259 | 244 | 358 | 383 |
+| `ceiling` | 23 | 23 | 23 | 23 | 29 |
 | `mirror` | under 1 | under 1 | under 1 | under 1 | under 1 |
-| `tuning` | under 1 | under 1 | under 1 | under 1 | 1 |
+| `tuning` | 1 | under 1 | under 1 | under 1 | 1 |
+| `schematic`, 30 mismatch samples | 483 | 519 | 468 | 564 | 622 |
 
-The total is 23,554 s, against 24,114 s in the CI run of commit 89190d7. The `osc` bench now caps its step at 10 ps, which raised its 30 samples from 1,531 to 2,392 s, and the `trim` bench at tt_1p20V_27C fell from 926 to 740 s. The `carries` bench fits a ring curve to three settled transients of each sample's extracted core (5,682 s), and the trim and supply benches, 8,900 s together, are the largest item left.
+The total is 9,792 s, against 23,554 s in the CI run of commit 91a96ca, with the `sigma_corners` row's 150 schematic samples (2,656 s) added since. The whole run took 44 minutes of wall time on eight threads: 23 minutes for the rows and 21 for the three faults, which signoff runs two simulations at a time (the DAC fault then ran the `carries` bench's 30 samples; it now runs the `codes` bench at five corners). `signoff run signoff/talrin_core.toml` took 1.5 minutes, 340 s of ngspice for the five corners' 400 ns runs from the supply ramp. The design notes (design failures, CI past its two hours) give what made the CI run of commit 7d669ea overrun its 7,200 s, and what was changed.
