@@ -1,12 +1,13 @@
-"""Merge the parallel fingers of Magic's extraction of the drawn core into multi-finger devices.
+"""Merge the parallel fingers of Magic's extraction of the drawn core into one instance a device.
 
 Magic writes every drawn finger as a transistor of its own, so the extracted core holds about 550
 transistors where the schematics hold about a fifth as many instances, and every ngspice step evaluates
-each of them. Fingers of one kind, length and finger width whose gate, bulk and pair of source and drain
-nets are the same are one device in parallel. They are written as one instance of their summed width
-with as many fingers (ng), and with their summed junction areas and perimeters on each of the two nets,
-so that the kit's model keeps each finger's width and gives the mismatch of their summed gate area.
-Transistors whose four terminals lie on one net carry no current (the dummies at the ends of the rows)
+each of them. Fingers of one kind, length and width whose gate, bulk and pair of source and drain nets
+are the same are one device in parallel. They are written as one instance of the finger with m set to
+their count and with their mean junction areas and perimeters on each of the two nets, which draws the
+current and charge of the fingers, and the kit's threshold and mobility mismatch of their summed gate
+area; its width and length offsets are one draw for them all. A finger with fingers (ng) or a
+multiplier (m) of its own is kept as it is. Transistors whose four terminals lie on one net carry no current (the dummies at the ends of the rows)
 and are left out. A finger with no source area, which the kit's model would size for itself, is kept
 as it is. Every capacitor and resistor is kept as Magic wrote it.
 
@@ -18,7 +19,7 @@ import sys
 from pathlib import Path
 
 TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+SIZES = ("w", "l", "ng", "m", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)$", re.IGNORECASE)
 
@@ -71,10 +72,9 @@ class Finger:
 
     def key(self):
         """Fingers with the same key lie in parallel and may be one device."""
-        others = tuple(sorted((key, text) for key, text in self.params.items() if key not in SUMMED + ("l",)))
-        finger_width = round(self.number("w") / self.fingers * 1e12)
+        others = tuple(sorted((key, text) for key, text in self.params.items() if key not in SIZES))
         return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)),
-                round(self.number("l") * 1e12), finger_width, others)
+                round(self.number("l") * 1e12), round(self.number("w") * 1e12), others)
 
 
 def merged_line(name, fingers):
@@ -94,7 +94,7 @@ def merged_line(name, fingers):
             drain_perimeter += finger.number("ps")
             source_perimeter += finger.number("pd")
     count = len(fingers)
-    others = " ".join(f"{key}={text}" for key, text in first.params.items() if key not in SUMMED + ("l", "m"))
+    others = " ".join(f"{key}={text}" for key, text in first.params.items() if key not in SIZES)
     return (f"{name} {first.drain} {first.gate} {first.source} {first.bulk} {first.model} "
             f"w={first.params['w']} l={first.params['l']} m={count} ad={drain_area / count:.6g} "
             f"as={source_area / count:.6g} pd={drain_perimeter / count:.6g} ps={source_perimeter / count:.6g}"
@@ -104,7 +104,7 @@ def merged_line(name, fingers):
 def merge(text):
     """The extracted netlist with parallel fingers merged, and a count of what was done."""
     lines = joined_lines(text)
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     dummies = alone = 0
     for line in lines:
         fields = line.split()
@@ -120,7 +120,6 @@ def merge(text):
             key = finger.key()
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 kept.append(key)
             groups[key].append(finger)
         else:
@@ -145,7 +144,7 @@ def main(arguments):
     source, target = map(Path, arguments)
     try:
         text = source.read_text()
-        if "extracted by Magic" not in text.splitlines()[0]:
+        if "extracted by Magic" not in (text.splitlines() or [""])[0]:
             raise MergeError(f"{source} does not begin as Magic's extraction ('* CELL, extracted by Magic')")
         text, counts = merge(text)
     except (OSError, MergeError) as error:

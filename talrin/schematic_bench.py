@@ -7,7 +7,6 @@ from talrin import codes_bench, measure, model, runtime, spice
 CODE = 32
 
 
-
 def progress(text):
     print(f"schematic: {text}", file=sys.stderr, flush=True)
 

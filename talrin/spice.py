@@ -10,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+# lines of ngspice's output that void a run
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"Undefined parameter|Unable to open")
 
 
 class SimulationError(RuntimeError):
@@ -88,16 +91,12 @@ def run(text, folder, name):
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     log_path.write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"Undefined parameter|Unable to open", line)]
+    bad = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck_path}: ngspice failed: {(bad or ['exit code %d' % result.returncode])[0]}")
     return log_path
 
 
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"Undefined parameter|Unable to open")
 TRAN_LINE = re.compile(r"^\s*tran\s", re.IGNORECASE)
 MARKER = "@@talrin-ready@@"
 
@@ -135,7 +134,6 @@ class Transient:
         outside, self.setup, self.tran, self.record, self.after = control_parts(text)
         self.limit = limit
         self.log = []
-        self.reached = 0.0
         self.started = False
         self.ended = False
         deck_path = self.folder / f"{name}.sp"
@@ -180,8 +178,7 @@ class Transient:
         self.started = True
         self.command(*lines, *self.record)
         self.ended = stop >= self.limit
-        self.reached = self.limit if self.ended else stop
-        return self.reached
+        return self.limit if self.ended else stop
 
     def close(self, failed=False):
         """Run the lines after the record (its time report), end ngspice and write the log."""

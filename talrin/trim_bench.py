@@ -248,13 +248,11 @@ class Bench:
         self.results[key] = (frequency, power)
         return self.results[key]
 
-    def count_time(self, log, required=True):
+    def count_time(self, log):
         log = Path(log)
         match = ANALYSIS_TIME.search(log.read_text()) if log.exists() else None
         if match is None:
-            if required:
-                raise spice.SimulationError(f"{log}: no analysis time line")
-            return
+            raise spice.SimulationError(f"{log}: no analysis time line")
         self.runs += 1
         self.analysis_seconds += float(match.group(1))
 
