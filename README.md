@@ -179,4 +179,4 @@ ngspice analysis seconds on one thread, from the run of the Results section (`si
 | `tuning` | 1 | under 1 | under 1 | under 1 | 1 |
 | `schematic`, 30 mismatch samples | 483 | 519 | 468 | 564 | 622 |
 
-The total is 9,792 s, against 23,554 s in the CI run of commit 91a96ca, with the `sigma_corners` row's 150 schematic samples (2,656 s) added since. The whole run took 44 minutes of wall time on eight threads: 23 minutes for the rows and 21 for the three faults, which signoff runs two simulations at a time (the DAC fault then ran the `carries` bench's 30 samples; it now runs the `codes` bench at five corners). `signoff run signoff/talrin_core.toml` took 1.5 minutes, 340 s of ngspice for the five corners' 400 ns runs from the supply ramp. The design notes (design failures, CI past its two hours) give what made the CI run of commit 7d669ea overrun its 7,200 s, and what was changed.
+The total is 9,792 s, against 23,554 s in the CI run of commit 91a96ca, with the `sigma_corners` row's 150 schematic samples (2,656 s) added since. The faults added 2,330 s (the DAC fault then on the `carries` bench) and the core's configuration 340 s. The CI run of commit 96aac38 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-27, 18:56 to 20:04, eight threads) ran the same benches in 20,184 s of ngspice, the machine about twice as slow by then, with 1,550 s in the faults (the DAC fault on the `codes` bench at five corners, longest run 38 s) and 305 s in the core's configuration: 22,039 s in all, 67.6 minutes of wall time and 279 minutes of CPU. Its longest single process was the count window at ff_1p32V_0C, 352 s. The whole run took 44 minutes of wall time on eight threads: 23 minutes for the rows and 21 for the three faults, which signoff runs two simulations at a time (the DAC fault then ran the `carries` bench's 30 samples; it now runs the `codes` bench at five corners). `signoff run signoff/talrin_core.toml` took 1.5 minutes, 340 s of ngspice for the five corners' 400 ns runs from the supply ramp. The design notes (design failures, CI past its two hours) give what made the CI run of commit 7d669ea overrun its 7,200 s, and what was changed.
