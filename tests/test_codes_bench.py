@@ -171,10 +171,11 @@ def test_point_that_never_settles_fails_at_its_limit():
 
 def test_point_with_too_few_edges_skips_to_a_time_that_holds_its_windows():
     # 150 MHz, starting 6 % high, gives 4 rising edges in 30 ns, 6.52 ns apart; two windows of 8 such
-    # periods half again over end at 159.5 ns, so the next check comes at 160 ns
+    # periods a tenth over end at 117.8 ns, so the next check comes at 120 ns; the start-up's excess
+    # then takes four more checks, CHECK_NS apart, to fall inside the tolerance
     points = FakeRuns(final_hz=150e6)
     frequency = points.frequency(0)
-    assert [stop for _, _, stop in points.runs] == [codes_bench.FIRST_CHECK_NS, 160]
+    assert [stop for _, _, stop in points.runs] == [codes_bench.FIRST_CHECK_NS, 120, 125, 130, 135, 140]
     assert frequency == pytest.approx(150.0, rel=1e-3)
 
 
