@@ -180,3 +180,20 @@ ngspice analysis seconds on one thread, from the run of the Results section (`si
 | `schematic`, 30 mismatch samples | 483 | 519 | 468 | 564 | 622 |
 
 The total is 9,792 s, against 23,554 s in the CI run of commit 91a96ca, with the `sigma_corners` row's 150 schematic samples (2,656 s) added since. The faults added 2,330 s (the DAC fault then on the `carries` bench) and the core's configuration 340 s. The CI run of commit 96aac38 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-27, 18:56 to 20:04, eight threads) ran the same benches in 20,184 s of ngspice, the machine about twice as slow by then, with 1,550 s in the faults (the DAC fault on the `codes` bench at five corners, longest run 38 s) and 305 s in the core's configuration: 22,039 s in all, 67.6 minutes of wall time and 279 minutes of CPU. Its longest single process was the count window at ff_1p32V_0C, 352 s. The whole run took 44 minutes of wall time on eight threads: 23 minutes for the rows and 21 for the three faults, which signoff runs two simulations at a time (the DAC fault then ran the `carries` bench's 30 samples; it now runs the `codes` bench at five corners). `signoff run signoff/talrin_core.toml` took 1.5 minutes, 340 s of ngspice for the five corners' 400 ns runs from the supply ramp. The design notes (design failures, CI past its two hours) give what made the CI run of commit 7d669ea overrun its 7,200 s, and what was changed.
+
+The CI run of commit adeef56 (`.ci/run` in a fresh clone with an empty HOME, confined to cores 0 and 1 with `taskset`, 2026-12-27 21:53 to 2026-12-28 00:43 UTC) is the one run on two cores. Its benches, in ngspice seconds on one thread (`make runtime` in that run):
+
+| Bench | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_100C | ff_1p08V_100C | ff_1p32V_0C |
+|---|---|---|---|---|---|
+| `osc` | 24 | 38 | 40 | 39 | 54 |
+| `osc`, 30 mismatch samples | 886 |  |  |  |  |
+| `tune` | 58 |  |  |  |  |
+| `codes` | 330 | 252 | 269 | 283 | 329 |
+| `carries`, 30 mismatch samples | 3175 |  |  |  |  |
+| `count` | 234 | 234 | 208 | 211 | 293 |
+| `supply` | 212 | 183 | 178 | 220 | 208 |
+| `trim` | 603 | 546 | 349 | 469 | 503 |
+| `ceiling` | 32 | 47 | 35 | 36 | 31 |
+| `schematic`, 30 mismatch samples | 976 | 720 | 793 | 854 | 1004 |
+
+`leak`, `mirror` and `tuning` took about a second or less at each corner. The rows took 14,964 s of ngspice, the faults 1,436 s and the core's configuration 256 s: 16,656 s in all, over the 10,000 s that the plan budgets. The whole CI run took 10,176 s of wall time (170 minutes), over the two hours of CI, with `signoff run signoff/talrin.toml` 8,316 s in its rows and 1,620 s in its faults, and the longest single process the count window at ff_1p32V_0C, 293 s. The machine was slower per simulation than in the run of the Results section although it ran two simulations at a time instead of eight: a `codes` point at tt_1p20V_27C took 20.6 s on average against 13.5 s, and the `carries` samples took 3,175 s against 1,791 s. The largest items are the fixed-seed samples on the schematics (4,347 s for `sigma_corners` and 3,175 s for `carries`), where each transient runs every unit of the DAC as its own device: a scratch run of one such transient with the DAC's parallel units (the reference, the base and each bit) written as one instance each took 9.7 s against 20.2 s, but that shares one draw of the kit's width and length offsets among each group's units, so the schematic benches keep the units apart.
